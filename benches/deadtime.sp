@@ -1,0 +1,36 @@
+shadrv deadtime: gate gaps over a 3-cycle burst, its start and its brake
+* ============================================================================
+* deadtime.sp                  dead time at the output-device gates
+* ============================================================================
+
+.param fburst = 300e3
+.include $ROOT/benches/lib/closedloop.spice
+
+* supplies
+Vsupply vdd  0 {vdd}
+Vlogic  vddl 0 {vddl}
+
+* en high at three rising edges, then the brake; timing as in the burst bench
+Ven   en_in   0 pwl(0 0 {2.75 * period} 0 {2.75 * period + 2n} {vddl}
++                   {5.75 * period} {vddl} {5.75 * period + 2n} 0)
+Vpd   pd_in   0 0
+Vtest test_in 0 0
+
+.save v(xdut.gpa) v(xdut.gna) v(xdut.gpb) v(xdut.gnb) v(xdut.xcore.phase18_a) v(xdut.xcore.phase18_b) v(vdd) v(vddl)
+.tran 1n {8.6 * period} 0 20n
+
+.control
+run
+let gpa     = v(xdut.gpa)
+let gna     = v(xdut.gna)
+let gpb     = v(xdut.gpb)
+let gnb     = v(xdut.gnb)
+let phase_a = v(xdut.xcore.phase18_a)
+let phase_b = v(xdut.xcore.phase18_b)
+let vdd     = v(vdd)
+let vddl    = v(vddl)
+set wr_singlescale
+set wr_vecnames
+wrdata deadtime.txt gpa gna gpb gnb phase_a phase_b vdd vddl
+.endc
+.end

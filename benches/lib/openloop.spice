@@ -1,0 +1,34 @@
+* ============================================================================
+* openloop.spice               whole circuit under steady phase drive
+* ============================================================================
+* Needs the parameters fburst and start. The phase requests swap at fburst
+* from start on; before that leg B is high, so C0 already holds -vdd and the
+* first edge is a whole one.
+
+.include $ROOT/benches/lib/drv18.spice
+.include $ROOT/benches/lib/bvd.spice
+.include $ROOT/spice/core.spice
+.include $ROOT/spice/shadrv.spice
+
+.param period = {1 / fburst}
+.param lm     = {fburst < 100e3 ? 158m : 2.81m}
+
+* supplies
+Vsupply vdd  0 {vdd}
+Vlogic  vddl 0 {vddl}
+
+* phase requests and static controls through standard-cell drivers
+Vclk  clk  0 pulse(0 {vddl} {start} 1n 1n {period / 2 - 1n} {period})
+Vclkb clkb 0 pulse({vddl} 0 {start} 1n 1n {period / 2 - 1n} {period})
+Xdra  clk  req_a    vddl 0 drv18
+Xdrb  clkb req_b    vddl 0 drv18
+Xdep  vddl enable_p vddl 0 drv18
+Xden  vddl enable_n vddl 0 drv18
+Xdbk  0    brake    vddl 0 drv18
+Xdbl  0    bleed    vddl 0 drv18
+
+* driver, transducer, tester-side sense inputs
+Xdut  req_a req_b enable_p enable_n brake bleed sense_a sense_b outp outn vdd vddl 0 shadrv
+Xload outp outn bvd lm={lm}
+Csa   sense_a 0 2f
+Csb   sense_b 0 2f

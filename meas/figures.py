@@ -1,0 +1,207 @@
+# ============================================================================
+# meas/figures.py              figures of each whole-circuit bench
+# ============================================================================
+
+import numpy as np
+
+from .waves import MeasureError, at, crossings, extreme_between, mean_between, nearest
+
+NS = 1e9
+
+
+def supply_level(cols):
+    return float(np.median(cols["vdd"]))
+
+
+def nth(times, count, what):
+    if len(times) < count:
+        raise MeasureError(f"{what}: {len(times)} found, {count} needed")
+    return times[count - 1]
+
+
+def first_after(times, start, what):
+    later = times[times > start]
+    if len(later) == 0:
+        raise MeasureError(f"{what}: none after {start:g} s")
+    return later[0]
+
+
+# ----------------------------------------------------------------------------
+# Burst count and output range
+# ----------------------------------------------------------------------------
+
+def burst(cols):
+    time, outp, outn = cols["time"], cols["outp"], cols["outn"]
+    vdd = supply_level(cols)
+    cycles = crossings(time, outp - outn, 0.8 * vdd, "rise")
+    return {
+        "cycles": len(cycles),
+        "out_low_v": float(min(outp.min(), outn.min())),
+        "out_above_v": max(0.0, float(max(outp.max(), outn.max()) - vdd)),
+        "diode_peak_ua": float(cols["idiode"].max() * 1e6),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Leg-to-leg skew and common mode at the zero crossing
+# ----------------------------------------------------------------------------
+
+def skew(cols, cycle=2):
+    time, outp, outn = cols["time"], cols["outp"], cols["outn"]
+    half = supply_level(cols) / 2
+    diff, common = outp - outn, (outp + outn) / 2
+
+    p_rise = nth(crossings(time, outp, half, "rise"), cycle, "outp rising edges")
+    p_fall = first_after(crossings(time, outp, half, "fall"), p_rise, "outp falling edge")
+    n_fall = nearest(crossings(time, outn, half, "fall"), p_rise)
+    n_rise = nearest(crossings(time, outn, half, "rise"), p_fall)
+    zero_rise = nearest(crossings(time, diff, 0.0, "rise"), p_rise)
+    zero_fall = nearest(crossings(time, diff, 0.0, "fall"), p_fall)
+
+    return {
+        "skew_rise_ns": (p_rise - n_fall) * NS,
+        "skew_fall_ns": (p_fall - n_rise) * NS,
+        "cm_rise_v": at(time, common, zero_rise),
+        "cm_fall_v": at(time, common, zero_fall),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Dead time at the output-device gates
+# ----------------------------------------------------------------------------
+
+def gate_gaps(time, coming, coming_level, coming_edge, going, going_level, going_off_edge):
+    """Gap from the other gate reaching off to each turn-on; negative where they overlap.
+
+    A turn-on while the other gate has been off since the record began has no gap.
+    """
+    gaps = []
+    entered_off = crossings(time, going, going_level, going_off_edge)
+    for t_on in crossings(time, coming, coming_level, coming_edge):
+        level = at(time, going, t_on)
+        other_off = level > going_level if going_off_edge == "rise" else level < going_level
+        if other_off:
+            before = entered_off[entered_off <= t_on]
+            if len(before):
+                gaps.append(t_on - before[-1])
+        else:
+            after = entered_off[entered_off > t_on]
+            gaps.append(-((after[0] if len(after) else time[-1]) - t_on))
+    return gaps
+
+
+def leg_gaps(cols, leg, vdd):
+    time, gp, gn = cols["time"], cols[f"gp{leg}"], cols[f"gn{leg}"]
+    down = gate_gaps(time, gn, 0.1 * vdd, "rise", gp, 0.9 * vdd, "rise")
+    up = gate_gaps(time, gp, 0.9 * vdd, "fall", gn, 0.1 * vdd, "fall")
+    return up, down
+
+
+def nonoverlap(cols):
+    """Least time from one phase falling through half vddl to the other rising."""
+    time, level = cols["time"], float(np.median(cols["vddl"])) / 2
+    gaps = []
+    for rising, other in (("phase_a", "phase_b"), ("phase_b", "phase_a")):
+        falls = crossings(time, cols[other], level, "fall")
+        for t_rise in crossings(time, cols[rising], level, "rise"):
+            before = falls[falls <= t_rise]
+            if len(before):
+                gaps.append(t_rise - before[-1])
+    if not gaps:
+        raise MeasureError("no phase handover in the record")
+    return min(gaps)
+
+
+def deadtime(cols):
+    vdd = supply_level(cols)
+    figures, every = {"nonoverlap_ns": nonoverlap(cols) * NS}, []
+    for leg in "ab":
+        up, down = leg_gaps(cols, leg, vdd)
+        if not up or not down:
+            raise MeasureError(f"leg {leg}: a gate never turned on")
+        figures[f"dead_{leg}_up_ns"] = min(up) * NS
+        figures[f"dead_{leg}_down_ns"] = min(down) * NS
+        every += up + down
+    figures["dead_min_ns"] = min(every) * NS
+    figures["gaps"] = len(every)
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Continuous drive: swing, edge, supply current, rail excursions
+# ----------------------------------------------------------------------------
+
+def drive(cols, cycle=10, first_supply_cycle=6):
+    time, outp, outn = cols["time"], cols["outp"], cols["outn"]
+    current = cols["ivdd"]
+    vdd = supply_level(cols)
+    diff = outp - outn
+
+    starts = crossings(time, outp, vdd / 2, "rise")
+    start, stop = nth(starts, cycle, "cycles"), nth(starts, cycle + 1, "cycles")
+    turn = first_after(crossings(time, outp, vdd / 2, "fall"), start, "outp falling edge")
+    high_span, low_span = turn - start, stop - turn
+
+    high_mid = extreme_between(time, diff, start + high_span / 4, turn - high_span / 4, np.min)
+    low_mid = extreme_between(time, diff, turn + low_span / 4, stop - low_span / 4, np.max)
+    high = extreme_between(time, diff, start, turn, np.max)
+    low = extreme_between(time, diff, turn, stop, np.min)
+
+    ten, ninety = low + 0.1 * (high - low), low + 0.9 * (high - low)
+    rise = (nearest(crossings(time, diff, ninety, "rise"), start)
+            - nearest(crossings(time, diff, ten, "rise"), start))
+    fall = (nearest(crossings(time, diff, ten, "fall"), turn)
+            - nearest(crossings(time, diff, ninety, "fall"), turn))
+
+    # the first edge starts from the bench's initial state, so excursions count from
+    # the middle of the first cycle on
+    settled = time > (starts[0] + starts[1]) / 2
+    return {
+        "swing_vpp": high_mid - low_mid,
+        "edge_ns": max(rise, fall) * NS,
+        "edge_rise_ns": rise * NS,
+        "edge_fall_ns": fall * NS,
+        "ivdd_ma": mean_between(time, current, starts[first_supply_cycle - 1], stop) * 1e3,
+        "over_v": max(0.0, float(max(outp[settled].max() - vdd, outn[settled].max() - vdd,
+                                     -outp[settled].min(), -outn[settled].min()))),
+        "ivdd_reverse_ma": float(max(0.0, -current[settled].min()) * 1e3),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Power-down current
+# ----------------------------------------------------------------------------
+
+def pdcurrent(cols, start=15e-6, stop=20e-6):
+    current = cols["ivdd"]
+    return {"ivdd_ua": mean_between(cols["time"], current, start, stop) * 1e6}
+
+
+# ----------------------------------------------------------------------------
+# Supply ramps: peak current and gate overlap
+# ----------------------------------------------------------------------------
+
+def overlap_time(time, gp, gn, vdd):
+    both_on = (gp < 0.9 * vdd) & (gn > 0.1 * vdd) & (vdd > 1.0)
+    steps = np.diff(time)
+    return float(np.sum(steps[both_on[:-1] & both_on[1:]]))
+
+
+def ramp(cols):
+    time, vdd = cols["time"], cols["vdd"]
+    current = cols["ivdd"]
+    overlaps = [overlap_time(time, cols[f"gp{leg}"], cols[f"gn{leg}"], vdd) for leg in "ab"]
+    return {
+        "ipeak_ma": float(current.max() * 1e3),
+        "overlap_ns": max(overlaps) * NS,
+    }
+
+
+BENCHES = {
+    "burst": (burst, ["outp", "outn", "vdd", "idiode"]),
+    "skew": (skew, ["outp", "outn", "vdd"]),
+    "deadtime": (deadtime, ["gpa", "gna", "gpb", "gnb", "phase_a", "phase_b", "vdd", "vddl"]),
+    "drive": (drive, ["outp", "outn", "vdd", "ivdd"]),
+    "pdcurrent": (pdcurrent, ["ivdd"]),
+    "ramp": (ramp, ["vdd", "ivdd", "gpa", "gna", "gpb", "gnb"]),
+}
