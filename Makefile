@@ -15,7 +15,7 @@ BUILD    := build
 SYNTH_SCRIPT := read_slang $(RTL); synth -top shadrv_ctrl; check -assert; \
   select -assert-none t:$$*latch* t:$$*dlatch* t:$$*sr* %u; tee -o $(BUILD)/rtl/shadrv_ctrl.stat stat
 
-.PHONY: all rtl sim test unit rtltest synth signoff plots clean
+.PHONY: all rtl sim test unit rtltest synth signoff plots pdpeak clean
 
 all: rtl
 
@@ -65,6 +65,11 @@ signoff: rtl
 
 clean:
 	rm -rf $(BUILD)
+
+# power-down at the motional current's peak, in the middle of the eighth 40 kHz cycle;
+# the burst rows are expected to miss here, since pd cuts the burst short
+pdpeak: rtl
+	$(SIGNOFF) sim signoff/shadrv.toml burst --corner tt --at fburst=40e3 --at pd_at=11.25 --out $(BUILD)/pdpeak
 
 # datasheet plots from the last sign-off run (needs matplotlib)
 plots:

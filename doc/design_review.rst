@@ -24,9 +24,11 @@ run with ``signoff sim signoff/shadrv.toml BENCH --corner CORNER`` or by ``signo
      - The bridge brakes between bursts (both pull-downs on, pull-ups masked). Bursts are framed
        on rising clock edges, so only whole cycles are sent.
      - burst bench at 40 and 300 kHz, counting through 0.8 ms after the burst, rows function and
-       function_typical. The drain-diode current is not probed (the device model does not
-       expose it); rows output_low and output_high bound the excursion that would drive it.
-       The run with pd asserted at the motional current's peak is not built yet.
+       function_typical, which also prints the peak drain-junction current of the six devices
+       on the pads (diode_peak_ua). ``make pdpeak`` asserts pd in the middle of the eighth
+       40 kHz cycle: the bridge then rings between the junctions as predicted (12 crossings,
+       outputs at -0.66 V and vdd + 0.89 V, 0.69 mA of junction current at tt). That case is
+       still open and listed.
    * - R2
      - With both output devices saturated at mid-swing, the legs' common mode follows the
        PMOS/NMOS current ratio, which the corners move by 11 to 40 %, giving 8 to 60 ns of skew.

@@ -55,9 +55,10 @@ The IP's pins are listed below.
 
 ## 4 Results
 
-The table gives the worst figure of each row over its corners, from one `signoff run
-signoff/shadrv.toml` on 2026-12-22. Every figure is from the schematic, with estimated wire loads;
-no layout has been drawn or extracted yet. Skew rows are 3 sigma about the mean of 30 fixed-seed
+The table gives the worst figure of each row over its corners, from the `signoff run
+signoff/shadrv.toml` that `.ci/run` made in a clean clone of the first whole-circuit version on
+2026-12-22. Every figure is from the schematic, with estimated wire loads; no layout has been
+drawn or extracted yet. Skew rows are 3 sigma about the mean of 30 fixed-seed
 mismatch samples at each corner and frequency. Corners are tt (5.0 V, 1.8 V, 27 C), ss_cold
 (4.5 V, 1.62 V, -40 C), ss_hot (4.5 V, 1.62 V, 125 C) and ff_cold (5.5 V, 1.98 V, -40 C).
 
@@ -70,14 +71,17 @@ mismatch samples at each corner and frequency. Corners are tt (5.0 V, 1.8 V, 27 
 | differential swing at 4.5 V | at least 8.6 Vpp | 8.77 Vpp | ss_hot | schematic |
 | differential 10-90 % edge | at most 150 ns | 94.6 ns | ss_hot | schematic |
 | power-down vdd current | at most 2 uA | 0.21 uA | ff, 125 C, 5.5 V | schematic |
-| vdd current, 300 kHz drive | at most 17 mA | 8.07 mA | tt | schematic |
+| vdd current, 300 kHz drive | at most 17 mA | 8.12 mA | tt | schematic |
 | lowest output over a burst and its brake | at least -0.3 V | -0.12 V | ff_cold, 40 kHz | schematic |
 | highest output over a burst, less vdd | at most 0.3 V | 0.066 V | ff_cold, 40 kHz | schematic |
+| output excursion past a rail during edges | at most 0.3 V | 0.063 V | ss_hot | schematic |
 | shifters flip at vdd 5.5 V, vddl 1.62 V | both flip | both flip | ss_cold | schematic |
 | gate overlap during supply ramps | 0 ns | 0 ns | ss_cold, ff_cold | schematic |
 
-The burst at both frequencies and one second-cycle edge are plotted below from the same run
-(tt, schematic). The two legs cross vdd/2 together, and the ring-down after the brake stays far
+At tt the mean skew over the 30 samples is +0.12 ns on the rising edge and -0.11 ns on the
+falling one at both frequencies, and the legs' common mode at the differential zero crossing is
+2.496 V. The burst at both frequencies and one second-cycle edge are plotted below from an
+earlier `signoff run` of the same circuit (tt, schematic). The two legs cross vdd/2 together, and the ring-down after the brake stays far
 below the +0.8 vdd count threshold.
 
 ![8-cycle bursts at tt](doc/img/burst_tt.png)

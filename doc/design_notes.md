@@ -60,6 +60,13 @@ the held leg above -0.3 V, but carries the few milliamps of motional current wit
 0.3 V across it. The lowest output over the burst, its brake and 0.8 ms of ring-down is now
 -0.12 V at ff_cold and -0.10 V at tt, at both frequencies (bench burst).
 
+**Power-down at the motional peak still rings.** pd turns all four output devices off, so pd
+asserted in the middle of a 40 kHz burst releases the transducer with its motional current at
+its peak. `make pdpeak` (tt) counts 12 crossings of +0.8 vdd, with the outputs clamped at
+-0.66 V and vdd + 0.89 V and 0.69 mA through the drain junctions. This is open. One way out
+is to leave the current-limited bleeds on in power-down: they draw nothing from vdd, and they
+would carry the ring-down with a few hundred millivolts across them.
+
 ## 5 Sense comparator
 
 **Window and hysteresis.** The first cut (tap at 16/20, feedback as strong as the input pair)
