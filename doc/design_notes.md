@@ -105,3 +105,20 @@ step misplaces the two gates of a diagonal, which are timed to tens of picosecon
 (swing, edge, supply) now steps at most 2 ns and takes under a minute. The skew figures moved by
 under 0.015 ns between their own step and 2 ns at ss_cold and ff_cold, so the skew bench keeps
 its longer step.
+
+## 8 Crossings outside the locked corners
+
+The whole-circuit benches were run once, outside CI, at the two supply crossings that the
+specification's ranges allow beyond the locked corners, each with five mismatch samples:
+
+    signoff sim signoff/shadrv.toml deadtime edge skew burst --corner ff_cold \
+        --at temp=125 --at vdd=4.5 --at vddl=1.62 --at fburst=300e3 --samples 5
+    signoff sim signoff/shadrv.toml deadtime edge skew burst --corner ss_cold \
+        --at vdd=5.5 --at vddl=1.98 --at fburst=300e3 --samples 5
+
+Nothing failed. Fast, hot and at low supply: 8 cycles, skew within 0.33 ns, dead time 19.4 ns,
+swing 8.82 Vpp, rail excursion 0.16 V, lowest output -0.08 V. Slow and cold at high supply:
+8 cycles, skew within 0.09 ns, dead time 11.8 ns, swing 10.77 Vpp, rail excursion 0.03 V. The
+shifters were checked at ss, -40 C, 5.5 V and 1.62 V by the lsflip bench (a row of its own), and
+the sense comparator at ff, 125 C, 5.5 V and at ss, 125 C, 5.5 V by the sense bench. Resistors
+were not crossed against transistors, because the corners tie the resistor models to the process.
