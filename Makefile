@@ -15,7 +15,7 @@ BUILD    := build
 SYNTH_SCRIPT := read_slang $(RTL); synth -top shadrv_ctrl; check -assert; \
   select -assert-none t:$$*latch* t:$$*dlatch* t:$$*sr* %u; tee -o $(BUILD)/rtl/shadrv_ctrl.stat stat
 
-.PHONY: all rtl sim test unit rtltest synth signoff plots pdpeak clean
+.PHONY: all rtl sim test unit rtltest synth signoff plots pdpeak crossings clean
 
 all: rtl
 
@@ -42,10 +42,22 @@ synth: $(RTL)
 
 
 # ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+.PHONY: layout
+
+layout: $(BUILD)/gds/core.gds
+
+$(BUILD)/gds/core.gds: layout/core.py
+	@mkdir -p $(@D)
+	$(PYTHON) layout/core.py $@
+
+# ----------------------------------------------------------------------------
 # Main job: the 8-cycle burst at 40 and 300 kHz, typical corner
 # ----------------------------------------------------------------------------
 
-sim: rtl
+sim: rtl layout
 	$(SIGNOFF) sim signoff/shadrv.toml burst --corner tt
 
 # ----------------------------------------------------------------------------
@@ -57,7 +69,7 @@ unit:
 
 test: rtl rtltest synth unit signoff
 
-signoff: rtl
+signoff: rtl layout
 	@echo "pending rows:"; grep -v '^\s*\(#\|$$\)' signoff/pending || true
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
@@ -66,10 +78,20 @@ signoff: rtl
 clean:
 	rm -rf $(BUILD)
 
-# power-down at the motional current's peak, in the middle of the eighth 40 kHz cycle;
-# the burst rows are expected to miss here, since pd cuts the burst short
-pdpeak: rtl
-	$(SIGNOFF) sim signoff/shadrv.toml burst --corner tt --at fburst=40e3 --at pd_at=11.25 --out $(BUILD)/pdpeak
+# power-down at the motional current's peak, in the middle of the eighth 40 kHz cycle
+pdpeak: rtl layout
+	$(SIGNOFF) sim signoff/shadrv.toml pdpeak --corner tt --at fburst=40e3 --out $(BUILD)/pdpeak
+
+# kit passives against the opposite transistor corner, run once outside CI; the
+# edge bench prints every figure of the drive deck (swing, edge, supply, over_v)
+crossings: PASSIVE_CORNERS := ss_rlow_cold_lv,ss_rlow_hot_lv,ff_rhigh_cold_lv,ff_rhigh_hot_lv,ss_rlow_cold_hv,ss_rlow_hot_hv,ff_rhigh_cold_hv,ff_rhigh_hot_hv
+crossings: CROSSINGS_JOBS ?= 3
+crossings: rtl layout
+	$(SIGNOFF) sim sweeps/passives.toml edge --corner $(PASSIVE_CORNERS) -j $(CROSSINGS_JOBS) --out $(BUILD)/crossings/drive
+	$(SIGNOFF) sim sweeps/passives.toml skew --corner $(PASSIVE_CORNERS) --samples 0 --at fburst=40e3,300e3 -j $(CROSSINGS_JOBS) --out $(BUILD)/crossings/skew
+	$(SIGNOFF) sim sweeps/passives.toml burst --corner $(PASSIVE_CORNERS) --at fburst=40e3,300e3 -j $(CROSSINGS_JOBS) --out $(BUILD)/crossings/burst
+	$(SIGNOFF) sim sweeps/passives.toml sense --corner $(PASSIVE_CORNERS) -j $(CROSSINGS_JOBS) --out $(BUILD)/crossings/sense
+	$(SIGNOFF) sim sweeps/passives.toml deadtime --corner $(PASSIVE_CORNERS) -j $(CROSSINGS_JOBS) --out $(BUILD)/crossings/deadtime
 
 # datasheet plots from the last sign-off run (needs matplotlib)
 plots:

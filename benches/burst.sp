@@ -4,7 +4,6 @@ shadrv burst: eight rising edges with en high, counted through 0.8 ms of ring-do
 * ============================================================================
 
 .param fburst = 300e3
-.param pd_at  = 1e6
 .include $ROOT/benches/lib/closedloop.spice
 
 * supplies
@@ -15,9 +14,7 @@ Vlogic  vddl 0 {vddl}
 * half after the tenth, so it is high at eight
 Ven   en_in   0 pwl(0 0 {2.75 * period} 0 {2.75 * period + 2n} {vddl}
 +                   {10.75 * period} {vddl} {10.75 * period + 2n} 0)
-* pd_at, in clock periods, asserts power-down in the middle of the burst (the
-* default lies beyond the record)
-Vpd   pd_in   0 pwl(0 0 {pd_at * period} 0 {pd_at * period + 2n} {vddl})
+Vpd   pd_in   0 0
 Vtest test_in 0 0
 
 * drain junctions of every device on a pad: pull-up, pull-down and bleed of each leg

@@ -2,8 +2,9 @@
 shadrv design review
 =====================
 
-The plan was reviewed before any circuit was designed, and again after a second reading of the
-plan against the specification. Each finding below holds for the plan as it stood. The table
+The plan was reviewed before any circuit was designed, again after a second reading of the
+plan against the specification (S1 to S3), and once more before the core was drawn (N2, N3 and
+N5; P1 and P2 are cases that the corners and the first review left open). Each finding below holds for the plan as it stood. The table
 gives the failing case, its severity, the fix and the bench or run that covers it. Benches are
 run with ``signoff sim signoff/shadrv.toml BENCH --corner CORNER`` or by ``signoff run``.
 
@@ -25,10 +26,7 @@ run with ``signoff sim signoff/shadrv.toml BENCH --corner CORNER`` or by ``signo
        on rising clock edges, so only whole cycles are sent.
      - burst bench at 40 and 300 kHz, counting through 0.8 ms after the burst, rows function and
        function_typical, which also prints the peak drain-junction current of the six devices
-       on the pads (diode_peak_ua). ``make pdpeak`` asserts pd in the middle of the eighth
-       40 kHz cycle: the bridge then rings between the junctions as predicted (12 crossings,
-       outputs at -0.66 V and vdd + 0.89 V, 0.69 mA of junction current at tt). That case is
-       still open and listed.
+       on the pads (diode_peak_ua). The power-down case is P2.
    * - R2
      - With both output devices saturated at mid-swing, the legs' common mode follows the
        PMOS/NMOS current ratio, which the corners move by 11 to 40 %, giving 8 to 60 ns of skew.
@@ -86,3 +84,46 @@ run with ``signoff sim signoff/shadrv.toml BENCH --corner CORNER`` or by ``signo
      - Major
      - Pull-downs at over nine times the PMOS's W/L in both shifters.
      - lsflip bench at ss_cold with vdd 5.5 V, row ls_flip_high_vdd.
+   * - N2
+     - With the core extracted, a circuit slip planted in nop_cell or ls leaves the GDS as it
+       was, so the whole circuit never sees it.
+     - Major
+     - The circuit slip is planted in a block that stays schematic (the half-bridge's hold
+       capacitor), and the layout slip in the layout script. The inner core nets that a bench
+       probes (phase18_a/b, delayed_a/b) are labelled on metal in the top cell.
+     - Fault cm_hold_missing (row edge_excursion) in signoff/shadrv.toml and fault
+       nor_contact_missing (lvs) in signoff/core.toml.
+   * - N3
+     - Replacing nop_cell and ls by the drawn core in the cell list would leave the block
+       benches that instantiate them undefined, so ls_flip_high_vdd would fail.
+     - Major
+     - The core is the listed block that carries the layout, and nop_cell and ls stay listed as
+       schematic-only cells.
+     - lsflip bench, row ls_flip_high_vdd, run with the core drawn.
+   * - N5
+     - With the bleeds on in power-down, the low leg's bleed carries the other bleed's current
+       in reverse, which could pull it below -0.3 V at ff_cold.
+     - Major
+     - It did (-0.43 V at ff_cold with the 70 um bleed, whose reverse drop follows its gate
+       overdrive). The bleed's gate is now replica-biased a little above threshold, and the
+       bleed is 1000/1, so it drains 6 to 15 mA forward with 0.11 to 0.17 V in reverse.
+     - pdpeak bench, rows pd_peak_low and pd_peak_high at every corner.
+   * - P1
+     - The corners tie the resistor and capacitor models to the transistor process, so the
+       ballast, hold capacitors and sense divider were never run at the opposite end.
+     - Check
+     - Run once outside CI with ss devices on low passives and ff devices on high ones, at both
+       temperature ends and both supply ends. Every block works there and every figure is within
+       its row. One rail excursion of 0.75 V was a tolerance artefact of the drive deck, which now
+       runs at reltol=1e-4 (0.0017 V).
+     - ``make crossings`` (sweeps/passives.toml), recorded in the design notes' crossing section.
+   * - P2
+     - pd asserted at the motional current's peak of a 40 kHz burst releases the transducer,
+       which rings between the drain junctions (12 crossings, -0.66 V and vdd + 0.89 V,
+       0.69 mA at tt).
+     - Major
+     - Both bleeds stay on while pd is asserted and vddl is present, and test mode keeps them
+       off. The four output devices keep both power-down paths. The outputs are then held low
+       in power-down.
+     - pdpeak bench, rows pd_peak_low and pd_peak_high at every corner, 40 kHz; rows pdcurrent
+       and ramp_overlap and the burst rows stay met.

@@ -199,6 +199,7 @@ def ramp(cols):
 
 BENCHES = {
     "burst": (burst, ["outp", "outn", "vdd", "idiode"]),
+    "pdpeak": (burst, ["outp", "outn", "vdd", "idiode"]),
     "skew": (skew, ["outp", "outn", "vdd"]),
     "deadtime": (deadtime, ["gpa", "gna", "gpb", "gnb", "phase_a", "phase_b", "vdd", "vddl"]),
     "drive": (drive, ["outp", "outn", "vdd", "ivdd"]),

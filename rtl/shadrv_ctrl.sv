@@ -144,6 +144,11 @@ module shadrv_ctrl (
   assign enable_p = paired[2]  & enable_allowed;
   assign enable_n = enable_allowed;
   assign brake    = ~paired[1] & enable_allowed;
-  assign bleed    = paired[0]  & enable_allowed;
+
+  // pd holds both bleeds on, so a transducer released mid-burst rings down
+  // through them instead of between the drain junctions. Test mode reads
+  // floating legs and keeps them off. Reset leaves the legs to the brake, and
+  // rst_n also masks the flop pair, whose clear can drop both flops at once.
+  assign bleed    = ((paired[0] & rst_n) | pd) & ~test;
 
 endmodule

@@ -32,9 +32,13 @@ XCH  out     vss   sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 * ----------------------------------------------------------------------------
 * Bleed
 * ----------------------------------------------------------------------------
-* Gate at vddl, so the device saturates. It drains C0 at no more than about
-* 14 mA (fast, cold, 1.98 V), which keeps the held leg above -0.3 V, yet
-* passes the few mA of motional current with under 0.3 V across it.
-XMB  out bleed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=70 l=0.5 nf=7 ad=20.3 as=20.3 pd=75.8 ps=75.8 $ 8.8 mA at tt, 5.2 mA at ss_hot
+* The gate is held a little above threshold by a replica fed from the bleed
+* line, so the device saturates at 6 to 15 mA when it drains C0 and needs only
+* about 0.15 V in reverse when the other leg's current returns through it in
+* power-down. L = 1 keeps drain-induced barrier lowering from widening the gap
+* between the two directions.
+XRB  bleed bias vss sky130_fd_pr__res_high_po w=0.35 l=90 $ 5 to 10 uA from vddl while the bleed is on
+XMD  bias  bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB  out   bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=1 nf=100 ad=290 as=290 pd=1058 ps=1058 $ 9.3 mA at tt, 6.3 mA at ss_hot, 14.7 mA at ff_cold
 
 .ends halfbridge

@@ -273,3 +273,33 @@ def test_ramp_overlap_and_peak():
     # both gates past their 10 % levels for the 3 ns of negative gap, to a 0.1 ns step
     assert figures["overlap_ns"] == pytest.approx(3.0, abs=0.15)
     assert figures["ipeak_ma"] == pytest.approx(120.0)
+
+
+def pdpeak_record(path, low_leg, high_leg, columns=("outp", "outn", "vdd", "idiode")):
+    time = grid(4e-6, 2e-9)
+    legs = {"outp": np.full_like(time, 2.5), "outn": np.full_like(time, 2.5)}
+    legs[low_leg] = np.where((time > 1e-6) & (time < 1.2e-6), -0.18, legs[low_leg])
+    legs[high_leg] = np.where((time > 2e-6) & (time < 2.1e-6), VDD + 0.07, legs[high_leg])
+    record = {"time": time, **legs, "vdd": np.full_like(time, VDD),
+              "idiode": np.full_like(time, 1e-9)}
+    return write_record(path, {name: record[name] for name in ("time", *columns)})
+
+
+@pytest.mark.parametrize("low_leg, high_leg", [("outp", "outn"), ("outn", "outp")])
+def test_pdpeak_command_reads_its_record(tmp_path, low_leg, high_leg):
+    path = pdpeak_record(tmp_path / "pdpeak.txt", low_leg, high_leg)
+    result = subprocess.run([sys.executable, "-m", "meas", "pdpeak", str(path)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["out_low_v"]) == pytest.approx(-0.18)
+    assert float(figures["out_above_v"]) == pytest.approx(0.07)
+    assert float(figures["cycles"]) == 0
+
+
+def test_pdpeak_command_fails_without_junction_current(tmp_path):
+    path = pdpeak_record(tmp_path / "pdpeak.txt", "outp", "outn", ("outp", "outn", "vdd"))
+    result = subprocess.run([sys.executable, "-m", "meas", "pdpeak", str(path)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout == ""

@@ -69,6 +69,7 @@ module tb_shadrv_ctrl;
   // Expected bridge levels, in the order req_a req_b enable_p enable_n brake bleed
   localparam logic [5:0] IDLE_LEVELS  = 6'b000110;
   localparam logic [5:0] OFF_LEVELS   = 6'b000000;
+  localparam logic [5:0] PD_LEVELS    = 6'b000001;
   localparam logic [5:0] ARMED_LEVELS = 6'b001100;
   localparam logic [5:0] HIGH_LEVELS  = 6'b101100;
   localparam logic [5:0] LOW_LEVELS   = 6'b011100;
@@ -107,6 +108,10 @@ module tb_shadrv_ctrl;
   end
 
   always @(posedge req_a) req_a_pulses++;
+
+  int bleed_falls = 0;
+
+  always @(negedge bleed) bleed_falls++;
 
   always @(req_a or req_b) begin
     if (req_a === 1'b1 && req_b === 1'b1) begin
@@ -243,19 +248,23 @@ module tb_shadrv_ctrl;
     #(PERIOD / 8.0);
     pd = 1'b1;
     #1;
-    expect_bridge(OFF_LEVELS, "pd asserted");
+    expect_bridge(PD_LEVELS, "pd asserted");
     after_fall();
-    expect_bridge(OFF_LEVELS, "pd held, N");
+    expect_bridge(PD_LEVELS, "pd held, N");
     in_low_phase();
     en = 1'b0;
     after_rise();
-    expect_bridge(OFF_LEVELS, "pd held, P");
+    expect_bridge(PD_LEVELS, "pd held, P");
 
-    // The output gate alone must hold the bridge off under pd. Released
-    // flops keep the forced value, so their cleared values are put back.
+    // The output gate alone must hold the bridge off and the bleeds on under
+    // pd. Released flops keep the forced value, so their cleared values are
+    // put back.
     force dut.rise_half = 5'b11101;
     #1;
-    expect_bridge(OFF_LEVELS, "pd gate alone");
+    expect_bridge(PD_LEVELS, "pd gate alone, bleed flop set");
+    force dut.rise_half = 5'b11100;
+    #1;
+    expect_bridge(PD_LEVELS, "pd gate alone, bleed flop clear");
     release dut.rise_half;
     dut.rise_half = 5'b00000;
     #1;
@@ -276,9 +285,44 @@ module tb_shadrv_ctrl;
     pd = 1'b1;
     en = 1'b1;
     repeat (3) @(posedge clk);
+    #(SETTLE);
+    expect_bridge(PD_LEVELS, "pd with en, P");
     in_low_phase();
     pd = 1'b0;
     burst(3, 0, "pd with en");
+
+    // pd during the drain half clock keeps the bleed on without a break
+    in_low_phase();
+    en = 1'b1;
+    after_rise();
+    after_fall();
+    #(QUARTER);
+    en = 1'b0;
+    after_rise();
+    expect_bridge(HIGH_LEVELS, "drain run, P");
+    after_fall();
+    expect_bridge(LOW_LEVELS, "drain run, N");
+    after_rise();
+    expect_bridge(DRAIN_LEVELS, "drain run, P_e");
+    begin : pd_in_drain
+      int falls_before;
+      falls_before = bleed_falls;
+      #(QUARTER);
+      pd = 1'b1;
+      #1;
+      expect_bridge(PD_LEVELS, "pd in drain");
+      after_fall();
+      expect_bridge(PD_LEVELS, "pd in drain, N");
+      check(bleed_falls == falls_before,
+            $sformatf("bleed fell %0d times when pd came in the drain half clock",
+                      bleed_falls - falls_before));
+    end
+    in_low_phase();
+    pd = 1'b0;
+    #1;
+    expect_bridge(IDLE_LEVELS, "pd released after drain");
+    after_rise();
+    expect_bridge(IDLE_LEVELS, "after drain pd, P");
 
     // test mode holds the bridge off
     in_low_phase();
@@ -293,6 +337,39 @@ module tb_shadrv_ctrl;
       expect_bridge(OFF_LEVELS, "test, N");
     end
     en = 1'b0;
+
+    // Test mode needs floating legs, so its gate alone must hold the bleeds off.
+    force dut.rise_half = 5'b11101;
+    #1;
+    expect_bridge(OFF_LEVELS, "test gate alone");
+    release dut.rise_half;
+    dut.rise_half = 5'b00000;
+    #1;
+
+    // pd and test together keep the bleeds off, in either order
+    in_low_phase();
+    pd = 1'b1;
+    #1;
+    expect_bridge(OFF_LEVELS, "test, then pd");
+    after_rise();
+    expect_bridge(OFF_LEVELS, "test and pd, P");
+    in_low_phase();
+    test = 1'b0;
+    #1;
+    expect_bridge(PD_LEVELS, "test released under pd");
+    after_rise();
+    expect_bridge(PD_LEVELS, "pd after test, P");
+    in_low_phase();
+    test = 1'b1;
+    #1;
+    expect_bridge(OFF_LEVELS, "pd, then test");
+    after_fall();
+    expect_bridge(OFF_LEVELS, "pd and test, N");
+    in_low_phase();
+    pd = 1'b0;
+    #1;
+    expect_bridge(OFF_LEVELS, "pd released under test");
+
     in_low_phase();
     test = 1'b0;
     #1;
@@ -312,6 +389,25 @@ module tb_shadrv_ctrl;
     en = 1'b0;
     after_rise();
     expect_bridge(IDLE_LEVELS, "reset held");
+
+    // Reset is not power-down: the brake holds both legs and the bleeds stay
+    // off, unless pd comes as well. rst_n masks the bleed's flop pair itself.
+    force dut.rise_half = 5'b00001;
+    #1;
+    expect_bridge(IDLE_LEVELS, "reset gate alone");
+    release dut.rise_half;
+    dut.rise_half = 5'b00000;
+    #1;
+    in_low_phase();
+    pd = 1'b1;
+    #1;
+    expect_bridge(PD_LEVELS, "pd in reset");
+    after_rise();
+    expect_bridge(PD_LEVELS, "pd in reset, P");
+    in_low_phase();
+    pd = 1'b0;
+    #1;
+    expect_bridge(IDLE_LEVELS, "pd released in reset");
     in_low_phase();
     rst_n = 1'b1;
     burst(3, 0, "after reset");

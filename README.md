@@ -23,8 +23,9 @@ sense_a, sense_b <---------------------------------+--[ predriver B ]--[ halfbri
                               [ sense A ], [ sense B ] on outp, outn
 ```
 
-The non-overlap cells and the phase shifters form the core, which is to be drawn in common
-centroid. Each predriver has one tapered chain per output device, and the first stage of each
+The non-overlap cells and the phase shifters form the core, which is drawn in common centroid
+(layout/core.py) and simulated from its extracted netlist in every whole-circuit
+bench. Each predriver has one tapered chain per output device, and the first stage of each
 chain applies the enable, the brake and an interlock that holds a device off until the other
 device of its leg is off.
 
@@ -36,7 +37,10 @@ high and phase B while it is low. Between bursts the bridge brakes with both pul
 both pull-ups disabled, so the transducer's ring-down is spent in its own resistance. At the end
 of a burst leg A holds low while leg B drains C0 through a current-limited bleed for half a clock,
 and only then does the brake short both legs. pd turns all four output devices off through two
-independent paths, and with vddl absent every 5 V control line defaults to off.
+independent paths, and with vddl absent every 5 V control line defaults to off. In power-down with
+vddl present both bleeds stay on and hold the outputs near ground, so a burst cut short by pd rings
+down in the transducer's own resistance. Test mode keeps the bleeds off, because it reads floating
+legs.
 
 ## 3 Pins
 
@@ -55,41 +59,57 @@ The IP's pins are listed below.
 
 ## 4 Results
 
-The table gives the worst figure of each row over its corners, from the `signoff run
-signoff/shadrv.toml` that `.ci/run` made in a clean clone of the first whole-circuit version on
-2026-12-22. Every figure is from the schematic, with estimated wire loads; no layout has been
-drawn or extracted yet. Skew rows are 3 sigma about the mean of 30 fixed-seed
-mismatch samples at each corner and frequency. Corners are tt (5.0 V, 1.8 V, 27 C), ss_cold
-(4.5 V, 1.62 V, -40 C), ss_hot (4.5 V, 1.62 V, 125 C) and ff_cold (5.5 V, 1.98 V, -40 C).
+The tables give the worst figure of each row over its corners, from `signoff run
+signoff/shadrv.toml` and `signoff run signoff/core.toml` on this version (2026-12-23). Every
+whole-circuit bench simulates the drawn core from its Magic extraction, and the other blocks
+(control shifters, predrivers, half-bridges, sense) from their schematics with estimated wire
+loads. Skew rows are 3 sigma about the mean of 30 fixed-seed mismatch samples at each corner and
+frequency. Corners are tt (5.0 V, 1.8 V, 27 C), ss_cold (4.5 V, 1.62 V, -40 C), ss_hot (4.5 V,
+1.62 V, 125 C) and ff_cold (5.5 V, 1.98 V, -40 C).
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| burst cycles (8 rising edges with en high) | 8 | 8 | every corner, 40 and 300 kHz | schematic |
-| skew, outp rising | within 5 ns (stretch 2 ns) | 0.44 ns | ss_cold, 300 kHz | schematic |
-| skew, outp falling | within 5 ns (stretch 2 ns) | -0.43 ns | ss_cold, 40 kHz | schematic |
-| dead time at the output gates | at least 2 ns | 9.1 ns | ff_cold | schematic |
-| differential swing at 4.5 V | at least 8.6 Vpp | 8.77 Vpp | ss_hot | schematic |
-| differential 10-90 % edge | at most 150 ns | 94.6 ns | ss_hot | schematic |
-| power-down vdd current | at most 2 uA | 0.21 uA | ff, 125 C, 5.5 V | schematic |
-| vdd current, 300 kHz drive | at most 17 mA | 8.12 mA | tt | schematic |
-| lowest output over a burst and its brake | at least -0.3 V | -0.12 V | ff_cold, 40 kHz | schematic |
-| highest output over a burst, less vdd | at most 0.3 V | 0.066 V | ff_cold, 40 kHz | schematic |
-| output excursion past a rail during edges | at most 0.3 V | 0.063 V | ss_hot | schematic |
+| burst cycles (8 rising edges with en high) | 8 | 8 | every corner, 40 and 300 kHz | extracted core |
+| skew, outp rising | within 5 ns (stretch 2 ns) | 0.456 ns | ss_cold, 300 kHz | extracted core |
+| skew, outp falling | within 5 ns (stretch 2 ns) | -0.440 ns | ss_cold, 300 kHz | extracted core |
+| dead time at the output gates | at least 2 ns | 9.98 ns | ff_cold | extracted core |
+| differential swing at 4.5 V | at least 8.6 Vpp | 8.77 Vpp | ss_hot | extracted core |
+| differential 10-90 % edge | at most 150 ns | 94.6 ns | ss_hot | extracted core |
+| power-down vdd current | at most 2 uA | 0.25 uA | ff, 125 C, 5.5 V | extracted core |
+| vdd current, 300 kHz drive | at most 17 mA | 8.13 mA | tt | extracted core |
+| lowest output over a burst and its brake | at least -0.3 V | -0.061 V | ff_cold, 300 kHz | extracted core |
+| highest output over a burst, less vdd | at most 0.3 V | 0.056 V | ff_cold, 40 kHz | extracted core |
+| output excursion past a rail during edges | at most 0.3 V | 0.050 V | ff_cold | extracted core |
+| lowest output after pd at the motional peak | at least -0.3 V | -0.117 V | ss_hot, 40 kHz | extracted core |
+| highest output after pd at the motional peak, less vdd | at most 0.3 V | 0.056 V | ff_cold, 40 kHz | extracted core |
 | shifters flip at vdd 5.5 V, vddl 1.62 V | both flip | both flip | ss_cold | schematic |
-| gate overlap during supply ramps | 0 ns | 0 ns | ss_cold, ff_cold | schematic |
+| gate overlap during supply ramps | 0 ns | 0 ns | ss_cold, ff_cold | extracted core |
 
-At tt the mean skew over the 30 samples is +0.12 ns on the rising edge and -0.11 ns on the
-falling one at both frequencies, and the legs' common mode at the differential zero crossing is
-2.496 V. The burst at both frequencies and one second-cycle edge are plotted below from an
-earlier `signoff run` of the same circuit (tt, schematic). The two legs cross vdd/2 together, and the ring-down after the brake stays far
+The drawn core has a configuration of its own. It passes DRC (the kit's KLayout deck and
+Magic's full rules) and LVS, covers 1073.8 um2 (28.88 x 37.18 um) and carries 143.4 fF of
+extracted wiring capacitance. Its row compares the delays of its two channels from request to
+5 V phase, loaded by both predrivers, with 30 mismatch samples at tt, ss_cold and ff_cold.
+
+| row | limit | worst | where | source |
+|---|---|---|---|---|
+| channel A less channel B delay, rising | within 1 ns | -0.619 ns | ss_cold | extracted core |
+| channel A less channel B delay, falling | within 1 ns | 0.049 ns | ss_cold | extracted core |
+
+At tt the mean skew over the 30 samples is +0.11 ns on the rising edge and -0.11 ns on the
+falling one at both frequencies. On the schematic core with estimated wire loads the worst skew
+was +0.44 and -0.43 ns (ss_cold), so the drawn core leaves skew where it was. The burst at both
+frequencies and one second-cycle edge are plotted below from an earlier `signoff run` (tt,
+schematic core). The two legs cross vdd/2 together, and the ring-down after the brake stays far
 below the +0.8 vdd count threshold.
+
+![core layout](doc/img/core_layout.png)
 
 ![8-cycle bursts at tt](doc/img/burst_tt.png)
 
 ![second-cycle rising edge at tt](doc/img/edge_tt.png)
 
 The model agreement, the test-mode signature and the logic's bench, reset test and flow are not
-built yet. They stand in signoff/pending with the drawn core and the planted faults, and `signoff
+built yet. They stand in signoff/pending with three of the five planted faults, and `signoff
 run` prints them as open.
 
 ## 5 Building and testing
@@ -107,17 +127,30 @@ Two commands do all the set-up and work on a fresh machine:
 | `make sim` | builds the logic and runs the main job: the 8-cycle burst at 40 and 300 kHz at tt, printing its figures |
 | `make test` | builds everything, runs the logic testbench, synthesis, the measurement tests and `signoff run` on each configuration in signoff/ |
 
-`make plots` writes the datasheet plots in doc/img from the last sign-off run (it needs
-matplotlib). `.ci/run` installs what the tests use and calls `make test`.
+The drawn core needs the klayout Python module, and its checks need Magic, Netgen and KLayout,
+which `signoff` calls. Other targets are run by hand and never by CI:
+
+| command | what it does |
+|---|---|
+| `make layout` | draws the core into build/gds/core.gds (GDS is never committed) |
+| `make pdpeak` | the burst cut short by pd at the motional current's peak, tt, 40 kHz |
+| `make crossings` | the kit's passive corners against the opposite transistor corner (sweeps/passives.toml) |
+| `make plots` | the datasheet plots in doc/img from the last sign-off run (needs matplotlib) |
+
+The block benches nop, lsctl, ratio, stage, bleed and sense are design aids for `signoff sim`.
+No row uses them, so `signoff run` and CI do not run them. `.ci/run` installs what the tests use
+and calls `make test`.
 
 ## 6 Layout of the repository
 
 | folder | contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the top shadrv |
+| layout/ | the core's layout script (klayout.db) |
 | rtl/ | the control logic |
 | benches/ | ngspice benches, one a figure group, and their shared fixtures in benches/lib |
 | meas/ | the figures that the whole-circuit benches print, taken from their records |
-| signoff/ | the sign-off configuration, its locked limits and the pending list |
+| signoff/ | the sign-off configurations (shadrv, the drawn core), locked limits and the pending list |
+| sweeps/ | configurations for runs outside CI |
 | tests/ | measurement tests, the logic testbench and a d_cosim smoke deck |
 | doc/ | design review, design notes and plots |

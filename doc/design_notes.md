@@ -1,7 +1,8 @@
 # shadrv design notes
 
-Each entry is a failure met while designing, with its cause and its fix. Figures are from
-schematic runs of `signoff sim signoff/shadrv.toml BENCH --corner CORNER`.
+Each entry is a failure met while designing, with its cause and its fix. Figures are from runs
+of `signoff sim signoff/shadrv.toml BENCH --corner CORNER`, on the schematic unless an entry
+names the extracted core.
 
 ## 1 Non-overlap generator
 
@@ -60,12 +61,37 @@ the held leg above -0.3 V, but carries the few milliamps of motional current wit
 0.3 V across it. The lowest output over the burst, its brake and 0.8 ms of ring-down is now
 -0.12 V at ff_cold and -0.10 V at tt, at both frequencies (bench burst).
 
-**Power-down at the motional peak still rings.** pd turns all four output devices off, so pd
-asserted in the middle of a 40 kHz burst releases the transducer with its motional current at
-its peak. `make pdpeak` (tt) counts 12 crossings of +0.8 vdd, with the outputs clamped at
--0.66 V and vdd + 0.89 V and 0.69 mA through the drain junctions. This is open. One way out
-is to leave the current-limited bleeds on in power-down: they draw nothing from vdd, and they
-would carry the ring-down with a few hundred millivolts across them.
+**Power-down at the motional peak rang between the junctions.** pd turns all four output devices
+off, so pd asserted in the middle of a 40 kHz burst released the transducer with its motional
+current at its peak. The pdpeak bench (pd a quarter period into the eighth cycle, record 0.5 ms
+on) counted 12 crossings of +0.8 vdd at every corner, with the outputs clamped at -0.53 to -0.73 V
+and vdd + 0.74 to 1.00 V and up to 2.0 mA through the drain junctions (ss_hot), on the schematic
+core.
+
+**Attempt 1: bleeds on in power-down.** The logic now holds both bleeds on while pd is asserted
+and test is not. The output devices keep both of their power-down paths. With the 70 um bleed
+and its gate at vddl, ff_cold gave 8 crossings but a low leg of -0.43 V. After pd the high leg
+drains C0 through its saturated bleed, and that current returns through the low leg's bleed in
+reverse. The forward bleed saturates and the reverse one carries the same current, so the
+reverse drop follows the gate overdrive, not the width. Single-device sweeps gave 0.42 to 0.52 V
+in reverse at every corner with the gate at vddl, and longer channels (L = 0.8 to 4 um) only cut
+the current.
+
+**Fix: replica-biased bleed.** A 0.35/90 res_high_po from the bleed line feeds a diode-connected
+1/1 g5v0d10v5 replica, which holds the bleed's gate a little above threshold. The bleed is
+1000/1 (100 fingers), so the small overdrive still gives 6.3 to 14.7 mA forward at Vds = vdd
+(5.3 to 13.9 mA before) with 0.11 to 0.17 V in reverse. L = 1 um because at 0.5 um barrier
+lowering kept the reverse drop near 0.2 V at any bias. The replica draws 5 to 10 uA a leg from
+vddl while the bleed is on, and nothing from vdd. After pd the outputs now stay within -0.117 V
+and vdd + 0.056 V at every corner with 8 crossings (rows pd_peak_low and pd_peak_high), and the
+lowest output over a burst and its brake improved from -0.12 V to -0.06 V, because the held leg
+carries less drain current.
+
+**Step collapse after pd.** With both legs held within millivolts of ground and the clock running
+on, ngspice stopped with "Timestep too small" at a clock edge after pd (tt and ff_cold). Of the
+options tried (finer maximum step, reltol, itl4, chgtol, rshunt, gmin, abstol), a current
+tolerance of 100 pA cleared every corner, and the pdpeak deck sets it. No figure depends on
+currents that small.
 
 ## 5 Sense comparator
 
@@ -106,7 +132,59 @@ step misplaces the two gates of a diagonal, which are timed to tens of picosecon
 under 0.015 ns between their own step and 2 ns at ss_cold and ff_cold, so the skew bench keeps
 its longer step.
 
-## 8 Crossings outside the locked corners
+**Numerical noise read as mismatch.** The first coredelay runs, 30 samples at tt on the
+schematic core, gave a channel delay difference of 1.16 ns at 3 sigma on the rising edge,
+against 1 ns. Enlarging the delay-line devices four times, then the stage after the line, and
+adding two inverters to sharpen the delayed edge each moved it by less than the sample noise.
+Node-by-node crossing times of one sample against the nominal run showed shifts of 300 ps at a
+short inverter whose threshold had moved by a few millivolts. The same sample with a 20 ps
+maximum step gave 0.04 ns in place of 0.48 ns, and the nominal delay itself moved by 0.8 ns.
+The default tolerance lets the step choice on the slow delay-line ramps shift a crossing by
+hundreds of picoseconds, which the samples read as mismatch. With reltol=1e-4 the runs take the
+same time, and the rising-edge difference is 0.28 ns at 3 sigma on the schematic and 0.33 ns
+on the extracted core at tt. signoff/core.toml sets that tolerance, and the circuit was left as
+it was.
+
+**Rail excursion from the default tolerance.** At ff, 125 C, 5.5 V with high poly, the drive deck
+printed 0.75 V of rail excursion at one edge and 0.007 V at later identical edges. A 0.5 ns step
+gave 0.009 V, and reltol=1e-4 at the 2 ns step gave 0.005 V in 54 s against 34 s. The drive deck
+now sets reltol=1e-4.
+
+## 8 Drawn core
+
+The core (both nop_cell and both ls, 64 devices) is drawn by layout/core.py as one flat cell of
+28.88 x 37.18 um, 1073.8 um2, with 143.4 fF of extracted wiring capacitance. Channel B is channel
+A turned 180 degrees about the cell centre, so every device, route, via and label has an exact
+twin, and each matched pair is centred on the cell centre. From the centre out are the shared
+vddl tap and 1.8 V nwell, the 1.8 V p row, its routing band, the 1.8 V n row, the vss tap, the
+5 V n row, its band and the 5 V p row in the vdd nwell, with the vdd tap at the edge. Every row
+ends in a tied-off dummy at both ends. A script comparison of the extracted netlist with a and b
+exchanged finds no device and no capacitor that differs.
+
+**Gate pads notched the poly.** A 0.27 x 0.33 gate pad joined to its gates by a 0.15 bar left
+0.005 um notches (poly.2 in both decks). The bar is now as tall as the pad. The same cause gave
+li.3 faults at the dummies' tie bars.
+
+**5 V gate pads against source contacts.** Pads on the first 5 V track sat 0.12 um from the li of
+a source column's contacts (li.3). The 5 V tracks and the 5 V p row moved down by 0.1 um.
+
+**Overlapping rail contacts.** Rail contacts placed from each channel's own end did not coincide
+on the shared vddl rail once channel B was turned, and overlapping squares read as long contacts
+(ct.1_b). They are now placed symmetrically about the centre.
+
+**Port labels off metal.** A loop variable reused a name and put four port labels off metal,
+which LVS reported as ports missing their gates. The labels of the inner nets delayed_a/b and
+phase18_a/b, on metal in the top cell, add no ports.
+
+**Field poly on the delay-line nodes.** The first layout ran the L = 6 um gates' full width across
+the routing band (150.1 fF in all). The long gates now leave the diffusion by a 0.5 um stem
+(143.4 fF), and line1 and line2 carry 3.6 and 3.5 fF of wiring.
+
+The drawn core adds about 1.6 ns of non-overlap at tt (rising request-to-phase delay 17.60 ns
+extracted against 16.02 ns for the schematic with its estimated wire loads, both at
+reltol=1e-4).
+
+## 9 Crossings outside the locked corners
 
 The whole-circuit benches were run once, outside CI, at the two supply crossings that the
 specification's ranges allow beyond the locked corners, each with five mismatch samples:
@@ -120,5 +198,32 @@ Nothing failed. Fast, hot and at low supply: 8 cycles, skew within 0.33 ns, dead
 swing 8.82 Vpp, rail excursion 0.16 V, lowest output -0.08 V. Slow and cold at high supply:
 8 cycles, skew within 0.09 ns, dead time 11.8 ns, swing 10.77 Vpp, rail excursion 0.03 V. The
 shifters were checked at ss, -40 C, 5.5 V and 1.62 V by the lsflip bench (a row of its own), and
-the sense comparator at ff, 125 C, 5.5 V and at ss, 125 C, 5.5 V by the sense bench. Resistors
-were not crossed against transistors, because the corners tie the resistor models to the process.
+the sense comparator at ff, 125 C, 5.5 V and at ss, 125 C, 5.5 V by the sense bench. 
+The kit's resistor and capacitor corners were then run against the opposite transistor corner:
+ss devices with res and cap low, and ff devices with res and cap high, each at -40 and 125 C, at
+4.5 V with 1.62 V and at 5.5 V with 1.98 V. `make crossings` runs them from sweeps/passives.toml,
+which CI does not run. The figures below are from the schematic core with its estimated wire
+loads and the 70 um bleed of that time, nominal (no mismatch), from `make crossings` on
+2026-12-23. Skew is the worse of 40 and 300 kHz, and the burst figures the worse of the two
+frequencies. Sense gives the rising and falling thresholds, the hysteresis and the divider.
+
+| crossing | swing (Vpp) | edge (ns) | ivdd (mA) | rail excursion (V) | skew (ns) | cycles | lowest / highest less vdd (V) | sense | dead time (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, low RC, -40 C, 4.5 V | 8.847 | 61.6 | 7.31 | 0.107 | +0.31 / -0.31 | 8, 8 | -0.064 / 0.108 | 2.54 / 2.04 V, 11.3 %, 1.03 MOhm | 18.3 |
+| ss, low RC, 125 C, 4.5 V | 8.812 | 76.4 | 7.26 | 0.173 | -0.24 / +0.24 | 8, 8 | -0.070 / 0.123 | 2.53 / 2.12 V, 9.1 %, 1.13 MOhm | 24.9 |
+| ff, high RC, -40 C, 4.5 V | 8.810 | 76.6 | 7.29 | 0.018 | +0.20 / -0.20 | 8, 8 | -0.092 / 0.026 | 2.54 / 2.00 V, 12.0 %, 1.48 MOhm | 13.7 |
+| ff, high RC, 125 C, 4.5 V | 8.770 | 93.2 | 7.30 | 0.043 | -0.16 / +0.16 | 8, 8 | -0.100 / 0.030 | 2.53 / 2.10 V, 9.4 %, 1.61 MOhm | 19.4 |
+| ss, low RC, -40 C, 5.5 V | 10.816 | 60.5 | 8.94 | 0.089 | +0.005 / -0.005 | 8, 8 | -0.108 / 0.094 | 2.97 / 2.46 V, 9.4 %, 1.03 MOhm | 11.8 |
+| ss, low RC, 125 C, 5.5 V | 10.776 | 74.3 | 8.92 | 0.199 | -0.53 / +0.54 | 8, 8 | -0.112 / 0.104 | 3.02 / 2.59 V, 7.8 %, 1.13 MOhm | 18.1 |
+| ff, high RC, -40 C, 5.5 V | 10.770 | 75.8 | 8.96 | 0.031 | -0.06 / +0.06 | 8, 8 | -0.143 / 0.019 | 2.98 / 2.42 V, 10.2 %, 1.48 MOhm | 9.00 |
+| ff, high RC, 125 C, 5.5 V | 10.723 | 91.5 | 8.90 | 0.751, see below | -0.39 / +0.41 | 8, 8 | -0.150 / 0.017 | 3.02 / 2.56 V, 8.3 %, 1.61 MOhm | 14.2 |
+
+Every block works at every crossing and every figure is within its row but one. The rail
+excursion at ff, high RC, 125 C, 5.5 V read 0.751 V at one edge and 0.007 V at later identical
+edges, which is the tolerance effect of section 7. With the drive deck's reltol=1e-4 and the
+extracted core it reads 0.0017 V there and 0.089 V at ss, low RC, 125 C, 5.5 V
+(`signoff sim sweeps/passives.toml edge --corner ff_rhigh_hot_hv,ss_rlow_hot_hv`). The sense
+thresholds stay between 2.0 and 3.0 V with 7.8 to 12 % hysteresis, and a floating high leg
+(100 pF on at least 1.03 MOhm) stays above 0.9 vdd for about 10 us, so a 1 MHz test clock can
+still tell a floating leg from a driven one. Skew is from single nominal runs, not the rows'
+3 sigma of 30 samples.
