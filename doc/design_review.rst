@@ -47,8 +47,11 @@ run with ``signoff sim signoff/shadrv.toml BENCH --corner CORNER`` or by ``signo
      - Major
      - 1 MHz test clock, mask timing at half a clock, sense bits latched half a clock after each
        phase change, divider of at least 1 MOhm (1.10 MOhm at ff_cold).
-     - Not built yet: the sequencer and the testmode bench, with a pull-down held off in a copy
-       of the circuit for each leg.
+     - testmode bench (sequencer through d_cosim, 1 MHz, 50 pF on each output, no transducer),
+       row test_signature at every corner: 00 10 00 01 00 everywhere. Fault
+       leg_a_enable_swapped (leg A's pull-down chain enabled by the brake line, so its pull-down
+       never conducts in test mode) reads 00 10 10 11 10; the same slip on leg B, run by hand,
+       reads 00 10 00 01 01. Fault latch_one_step_early is caught by the logicbench row.
    * - R5
      - One gate of a diagonal leads the other, and until the late device conducts the early one
        pushes the other leg past a rail, forward-biasing a drain junction at every edge.
@@ -127,3 +130,18 @@ run with ``signoff sim signoff/shadrv.toml BENCH --corner CORNER`` or by ``signo
        in power-down.
      - pdpeak bench, rows pd_peak_low and pd_peak_high at every corner, 40 kHz; rows pdcurrent
        and ramp_overlap and the burst rows stay met.
+   * - N1
+     - Leg delays measured from the clock pin include about 2 ns of d_cosim bridges, logic and
+       drivers that no block run sees, 6 % of the 36 ns leg delay at ff_cold.
+     - Critical
+     - Each leg's propagation delay is measured from its phase request at the analog top (req_a,
+       req_b) to its 50 % crossing, in the transistor run and in the model alike.
+     - model bench, row model_agreement at every corner (worst 0.43 %, ff_cold).
+   * - N4
+     - A pull-down that never conducts leaves its leg without a falling crossing, so no model
+       figure is computed and the model bench cannot judge it.
+     - Major
+     - The open pull-down is R4's fault on test_signature. A separate finite slip, the last
+       stage of a predriver's pull-down chain at a quarter of its width, moves the model's leg A
+       rising delay from 41.79 to 42.00 ns at tt (transistors 41.93 to 42.35 ns).
+     - Fault pulldown_stage_quarter, caught by edge_excursion (0.82 to 1.18 V against 0.3 V).

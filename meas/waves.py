@@ -9,8 +9,9 @@ class MeasureError(Exception):
     pass
 
 
-def load(path, needed):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def load(path, needed, scale="time"):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames,
+    or of any record whose first column is the scale."""
     try:
         with open(path) as handle:
             header = handle.readline().split()
@@ -18,8 +19,8 @@ def load(path, needed):
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
 
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: no wrdata header")
+    if not header or header[0] != scale:
+        raise MeasureError(f"{path}: no header starting with {scale}")
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two rows")
     if any(len(row) != len(header) for row in rows):
@@ -32,8 +33,8 @@ def load(path, needed):
         raise MeasureError(f"{path}: value not finite")
 
     columns = {name.lower(): table[:, index] for index, name in enumerate(header)}
-    if np.any(np.diff(columns["time"]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
+    if np.any(np.diff(columns[scale]) < 0):
+        raise MeasureError(f"{path}: {scale} runs backwards")
     missing = [name for name in needed if name.lower() not in columns]
     if missing:
         raise MeasureError(f"{path}: missing {', '.join(missing)}")

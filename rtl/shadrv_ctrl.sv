@@ -28,10 +28,13 @@ module shadrv_ctrl (
   // pd and test clear the burst machine asynchronously, so the bridge returns
   // to the brake state even with the clock stopped. Every flop's input equals
   // its cleared value while idle with en low, so a clear released near a clock
-  // edge cannot upset the machine.
+  // edge cannot upset the machine. The sequencer is held clear outside test
+  // mode and under pd, so every entry to test mode starts it afresh.
   logic burst_clear_n;
+  logic sequence_clear_n;
 
-  assign burst_clear_n = rst_n & ~pd & ~test;
+  assign burst_clear_n    = rst_n & ~pd & ~test;
+  assign sequence_clear_n = rst_n & ~pd & test;
 
   // --------------------------------------------------------------------------
   // Burst framing, rising edge
@@ -102,7 +105,7 @@ module shadrv_ctrl (
   // Each is the XOR of a rising-edge and a falling-edge flop, and only one of
   // the two changes at any edge, so the XOR output never glitches in
   // operation. Both flops of a pair can change together only on a clear,
-  // which pd and test also mask at the output gate.
+  // which the output gate masks. The sequencer's outputs use the same scheme.
   logic [4:0] rise_half;
   logic [4:0] fall_half;
   logic [4:0] paired;
@@ -123,32 +126,140 @@ module shadrv_ctrl (
   // Test-mode sequencer
   // --------------------------------------------------------------------------
 
-  // Test mode holds the bridge off and reports an empty signature until the
-  // sequencer is placed here.
-  assign sig  = '0;
-  assign done = 1'b0;
+  // One output device at a time, each for one clock. A step's request and the
+  // mask that admits its device change at the rising edge that starts it. The
+  // mask that removes the device changes at the falling edge, where both sense
+  // bits are latched, half a clock before the next step's phase change.
+  //
+  // started is the only flop whose input differs from its cleared value when
+  // the clear is released, so a release near a rising edge can at worst delay
+  // the sequence by one clock, whatever encoding synthesis gives step.
+  typedef enum logic [2:0] {
+    WAIT     = 3'd0,
+    ALL_OFF  = 3'd1,
+    A_UP     = 3'd2,
+    A_DOWN   = 3'd3,
+    B_UP     = 3'd4,
+    B_DOWN   = 3'd5,
+    FINISHED = 3'd6
+  } test_step_t;
+
+  test_step_t step;
+  test_step_t step_next;
+  logic       started;
+
+  always_ff @(posedge clk or negedge sequence_clear_n) begin
+    if (!sequence_clear_n) started <= 1'b0;
+    else                   started <= 1'b1;
+  end
+
+  always_comb begin
+    case (step)
+      WAIT:    if (started) step_next = ALL_OFF;
+               else         step_next = WAIT;
+      ALL_OFF: step_next = A_UP;
+      A_UP:    step_next = A_DOWN;
+      A_DOWN:  step_next = B_UP;
+      B_UP:    step_next = B_DOWN;
+      default: step_next = FINISHED;
+    endcase
+  end
+
+  always_ff @(posedge clk or negedge sequence_clear_n) begin
+    if (!sequence_clear_n) step <= WAIT;
+    else                   step <= step_next;
+  end
+
+  // The analog top has no per-device enables. Leg A pull-up is req_a with
+  // enable_p, leg A pull-down req_b with enable_n, leg B pull-up req_b with
+  // enable_p and leg B pull-down req_a with enable_n.
+  //
+  // order: req_a, req_b, enable_p, enable_n
+  logic [3:0] test_rise_level;
+  logic [3:0] test_fall_level;
+
+  assign test_rise_level = {step_next == A_UP   || step_next == B_DOWN,
+                            step_next == A_DOWN || step_next == B_UP,
+                            step_next == A_UP   || step_next == B_UP,
+                            step_next == A_DOWN || step_next == B_DOWN};
+
+  assign test_fall_level = {step == A_UP   || step == B_DOWN,
+                            step == A_DOWN || step == B_UP,
+                            1'b0,
+                            1'b0};
+
+  logic [3:0] test_rise_half;
+  logic [3:0] test_fall_half;
+  logic [3:0] test_paired;
+
+  always_ff @(posedge clk or negedge sequence_clear_n) begin
+    if (!sequence_clear_n) test_rise_half <= '0;
+    else                   test_rise_half <= test_rise_level ^ test_fall_half;
+  end
+
+  always_ff @(negedge clk or negedge sequence_clear_n) begin
+    if (!sequence_clear_n) test_fall_half <= '0;
+    else                   test_fall_half <= test_fall_level ^ test_rise_half;
+  end
+
+  assign test_paired = test_rise_half ^ test_fall_half;
+
+  // Signature, shifted in at the falling edge of each step from ALL_OFF to
+  // B_DOWN. sig[9:8] holds {sense_a, sense_b} of ALL_OFF and sig[1:0] those of
+  // B_DOWN, so a sound bridge gives 00 10 00 01 00 (10'b0010000100). done
+  // rises with the last pair and holds, with sig, until the sequencer clears.
+  logic latch_step;
+
+  assign latch_step = step != WAIT && step != FINISHED;
+
+  always_ff @(negedge clk or negedge sequence_clear_n) begin
+    if (!sequence_clear_n) begin
+      sig  <= '0;
+      done <= 1'b0;
+    end else begin
+      if (latch_step) sig <= {sig[7:0], sense_a, sense_b};
+      done <= done | (step == B_DOWN);
+    end
+  end
 
   // --------------------------------------------------------------------------
   // Output gate
   // --------------------------------------------------------------------------
 
-  // Requests and enables are gated separately, two independent paths to off.
-  logic request_allowed;
-  logic enable_allowed;
+  // pd wins over test, and test over reset. Requests and enables are gated
+  // separately, two independent paths to off.
+  //
+  // Reset must leave the bridge braked, as between bursts, because the
+  // transducer may still ring: both pull-downs on, pull-ups masked, requests
+  // low and the bleeds off. rst_n therefore forces the brake and masks every
+  // other output taken from a double-edge pair. A clear drops both flops of a
+  // pair at once and their XOR can pulse for the skew between them, and these
+  // gates close on a shorter path than clear, flop and XOR, so the pulse never
+  // reaches a pin. pd and test mask the pairs that they clear in the same way.
+  logic burst_request_allowed;
+  logic burst_enable_allowed;
+  logic test_request_allowed;
+  logic test_enable_allowed;
 
-  assign request_allowed = ~pd & ~test;
-  assign enable_allowed  = ~pd & ~test;
+  assign burst_request_allowed = rst_n & ~pd & ~test;
+  assign burst_enable_allowed  = rst_n & ~pd & ~test;
+  assign test_request_allowed  = rst_n & ~pd & test;
+  assign test_enable_allowed   = rst_n & ~pd & test;
 
-  assign req_a    = paired[4]  & request_allowed;
-  assign req_b    = paired[3]  & request_allowed;
-  assign enable_p = paired[2]  & enable_allowed;
-  assign enable_n = enable_allowed;
-  assign brake    = ~paired[1] & enable_allowed;
+  assign req_a    = (paired[4] & burst_request_allowed) | (test_paired[3] & test_request_allowed);
+  assign req_b    = (paired[3] & burst_request_allowed) | (test_paired[2] & test_request_allowed);
+  assign enable_p = (paired[2] & burst_enable_allowed)  | (test_paired[1] & test_enable_allowed);
+
+  // The test term is not gated by test itself. Its pair is clear whenever test
+  // is low, and leaving test mode during a pull-down step then cannot drop
+  // enable_n between the two terms.
+  assign enable_n = ~pd & (~test | (test_paired[0] & rst_n));
+
+  assign brake    = (~paired[1] | ~rst_n) & ~pd & ~test;
 
   // pd holds both bleeds on, so a transducer released mid-burst rings down
   // through them instead of between the drain junctions. Test mode reads
-  // floating legs and keeps them off. Reset leaves the legs to the brake, and
-  // rst_n also masks the flop pair, whose clear can drop both flops at once.
+  // floating legs and keeps them off.
   assign bleed    = ((paired[0] & rst_n) | pd) & ~test;
 
 endmodule

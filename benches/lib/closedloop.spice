@@ -5,29 +5,12 @@
 * and bench sources on nodes en_in, pd_in and test_in. Rising clock edges
 * fall at (k + 1) periods, and en changes only in a low half.
 
-.include $ROOT/benches/lib/drv18.spice
 .include $ROOT/benches/lib/bvd.spice
-.include $ROOT/benches/lib/ctrl.spice
-.include $ROOT/spice/core.spice
-.include $ROOT/spice/shadrv.spice
 
 .param period = {1 / fburst}
 .param lm     = {fburst < 100e3 ? 158m : 2.81m}
 
-* clock, and a clear that toggles once so that the logic sees a falling edge
-Vclk  clk_in  0 pulse(0 {vddl} {period} 2n 2n {period / 2 - 2n} {period})
-Vrst  rst_in  0 pwl(0 0 {0.1 * period} 0 {0.1 * period + 2n} {vddl}
-+                   {0.2 * period} {vddl} {0.2 * period + 2n} 0
-+                   {0.3 * period} 0 {0.3 * period + 2n} {vddl})
+.include $ROOT/benches/lib/pins.spice
 
-* pins through standard-cell drivers
-Xdclk clk_in  clk   vddl 0 drv18
-Xden  en_in   en    vddl 0 drv18
-Xdpd  pd_in   pd    vddl 0 drv18
-Xdtst test_in test  vddl 0 drv18
-Xdrst rst_in  rst_n vddl 0 drv18
-
-* logic, driver, transducer
-Xctrl clk en pd test rst_n sense_a sense_b req_a req_b enable_p enable_n brake bleed vddl 0 ctrl
-Xdut  req_a req_b enable_p enable_n brake bleed sense_a sense_b outp outn vdd vddl 0 shadrv
+* transducer
 Xload outp outn bvd lm={lm}

@@ -9,17 +9,23 @@ module tb_shadrv_ctrl;
   // Clock and stimulus
   // --------------------------------------------------------------------------
 
-  localparam realtime PERIOD  = 3333.0;
-  localparam realtime QUARTER = PERIOD / 4.0;
-  localparam realtime SETTLE  = 10.0;
+  localparam realtime BURST_PERIOD = 3333.0;
+  localparam realtime TEST_PERIOD  = 1000.0;
+  localparam realtime SETTLE       = 10.0;
+  localparam realtime SENSE_DELAY  = 150.0;
 
+  realtime    period  = BURST_PERIOD;
+  realtime    quarter = BURST_PERIOD / 4.0;
+
+  // pd and test are set in the first initial statement, not where they are
+  // declared, so that the clears see their first edge at time 0.
   logic       clk   = 1'b0;
   logic       en    = 1'b0;
-  logic       pd    = 1'b0;
-  logic       test  = 1'b0;
+  logic       pd;
+  logic       test;
   logic       rst_n;
-  logic       sense_a = 1'b0;
-  logic       sense_b = 1'b0;
+  logic       sense_a;
+  logic       sense_b;
 
   logic       req_a;
   logic       req_b;
@@ -48,7 +54,35 @@ module tb_shadrv_ctrl;
     .done     (done)
   );
 
-  always #(PERIOD / 2.0) clk = ~clk;
+  always #(period / 2.0) clk = ~clk;
+
+  // --------------------------------------------------------------------------
+  // Legs and sense
+  // --------------------------------------------------------------------------
+
+  // Each leg follows the device that conducts and keeps its level while it
+  // floats. The pull-downs follow the predriver's gate: phase or brake, with
+  // enable_n. Tasks can drive the sense inputs directly instead.
+  bit   legs_drive_sense = 1'b1;
+  logic leg_a = 1'b0;
+  logic leg_b = 1'b0;
+  logic sense_a_direct = 1'b0;
+  logic sense_b_direct = 1'b0;
+  logic sense_a_leg;
+  logic sense_b_leg;
+
+  always @* begin
+    if (req_a & enable_p)                              leg_a = 1'b1;
+    else if (((req_b | brake) & enable_n) | bleed)     leg_a = 1'b0;
+    if (req_b & enable_p)                              leg_b = 1'b1;
+    else if (((req_a | brake) & enable_n) | bleed)     leg_b = 1'b0;
+  end
+
+  assign #(SENSE_DELAY) sense_a_leg = leg_a;
+  assign #(SENSE_DELAY) sense_b_leg = leg_b;
+
+  assign sense_a = legs_drive_sense ? sense_a_leg : sense_a_direct;
+  assign sense_b = legs_drive_sense ? sense_b_leg : sense_b_direct;
 
   // --------------------------------------------------------------------------
   // Bookkeeping
@@ -80,6 +114,28 @@ module tb_shadrv_ctrl;
     return {req_a, req_b, enable_p, enable_n, brake, bleed};
   endfunction
 
+  // Test-mode levels after each edge of a step, from ALL_OFF to B_DOWN
+  function automatic logic [5:0] step_rise_levels(input int step);
+    case (step)
+      0:       return 6'b000000;
+      1:       return 6'b101000;
+      2:       return 6'b010100;
+      3:       return 6'b011000;
+      default: return 6'b100100;
+    endcase
+  endfunction
+
+  function automatic logic [5:0] step_fall_levels(input int step);
+    case (step)
+      0:       return 6'b000000;
+      1:       return 6'b100000;
+      2:       return 6'b010000;
+      3:       return 6'b010000;
+      default: return 6'b100000;
+    endcase
+  endfunction
+  localparam logic [9:0] GOOD_SIGNATURE = 10'b00_10_00_01_00;
+
   task automatic expect_bridge(input logic [5:0] levels, input string where);
     check(bridge() === levels,
           $sformatf("%s: bridge %b, expected %b", where, bridge(), levels));
@@ -109,6 +165,37 @@ module tb_shadrv_ctrl;
 
   always @(posedge req_a) req_a_pulses++;
 
+  // sig and done may change only at a falling edge or at a change of pd, test
+  // or rst_n.
+  realtime last_latch_event = 0.0;
+  int      stray_signature_changes = 0;
+
+  always @(negedge clk or pd or test or rst_n) last_latch_event = $realtime;
+
+  always @(sig or done) begin
+    if ($realtime != last_latch_event) begin
+      stray_signature_changes++;
+      $display("FAIL at %0t: sig or done changed away from a falling edge", $time);
+    end
+  end
+
+  // In test mode at most one output device may conduct, and brake and bleeds
+  // stay off. The check waits 1 ps for the gates to follow a change of test.
+  int test_violations = 0;
+
+  always @(req_a or req_b or enable_p or enable_n or brake or bleed or test) begin
+    #0.001;
+    if (test === 1'b1) begin
+      int devices;
+      devices = (req_a & enable_p) + (req_b & enable_n) + (req_b & enable_p) + (req_a & enable_n);
+      if (devices > 1 || brake !== 1'b0 || bleed !== 1'b0) begin
+        test_violations++;
+        $display("FAIL at %0t: test mode with %0d devices on, brake %b, bleed %b",
+                 $time, devices, brake, bleed);
+      end
+    end
+  end
+
   int bleed_falls = 0;
 
   always @(negedge bleed) bleed_falls++;
@@ -136,7 +223,7 @@ module tb_shadrv_ctrl;
 
   task automatic in_low_phase();
     @(negedge clk);
-    #(QUARTER);
+    #(quarter);
   endtask
 
   // Runs one burst with en high at `cycles` rising edges and checks every
@@ -161,7 +248,7 @@ module tb_shadrv_ctrl;
 
     for (int c = 1; c <= cycles; c++) begin
       if (c == cycles) begin
-        #(QUARTER);
+        #(quarter);
         en = 1'b0;
       end
       after_rise();
@@ -171,7 +258,7 @@ module tb_shadrv_ctrl;
     end
 
     if (follow >= 2) begin
-      #(QUARTER);
+      #(quarter);
       en = 1'b1;
     end
 
@@ -185,10 +272,10 @@ module tb_shadrv_ctrl;
                     name, req_a_pulses - pulses_before, cycles));
 
     if (follow == 1) begin
-      #(QUARTER);
+      #(quarter);
       en = 1'b1;
     end else if (follow == 2) begin
-      #(QUARTER);
+      #(quarter);
       en = 1'b0;
     end
 
@@ -200,6 +287,74 @@ module tb_shadrv_ctrl;
         expect_bridge(IDLE_LEVELS, $sformatf("%s idle N_e+%0d", name, c));
       end
     end
+  endtask
+
+  task automatic expect_test(input logic [5:0] levels, input logic [9:0] signature,
+                            input logic finished, input string where);
+    check(bridge() === levels,
+          $sformatf("%s: bridge %b, expected %b", where, bridge(), levels));
+    check(sig === signature && done === finished,
+          $sformatf("%s: sig %b done %b, expected %b %b",
+                    where, sig, done, signature, finished));
+  endtask
+
+  task automatic set_period(input realtime new_period);
+    in_low_phase();
+    @(negedge clk);
+    period  = new_period;
+    quarter = new_period / 4.0;
+  endtask
+
+  // Walks one test sequence from a test assertion in a low half. The first
+  // clock only starts the sequencer. Each step is then checked after its
+  // rising edge, just before its falling edge (masks still as the phase change
+  // left them) and after its falling edge, where the mask that removes its
+  // device drops, one more sense pair has been shifted in, and done rises
+  // with the last.
+  task automatic walk(input logic [9:0] signature, input string name);
+    after_rise();
+    expect_test(OFF_LEVELS, 10'b0, 1'b0, {name, " start, P"});
+    after_fall();
+    expect_test(OFF_LEVELS, 10'b0, 1'b0, {name, " start, N"});
+    for (int k = 0; k < 5; k++) begin
+      after_rise();
+      expect_test(step_rise_levels(k), signature >> (10 - 2 * k), 1'b0,
+                  $sformatf("%s step %0d, P", name, k));
+      #(period / 2.0 - 2.0 * SETTLE);
+      expect_test(step_rise_levels(k), signature >> (10 - 2 * k), 1'b0,
+                  $sformatf("%s step %0d, before N", name, k));
+      after_fall();
+      expect_test(step_fall_levels(k), signature >> (8 - 2 * k), k == 4,
+                  $sformatf("%s step %0d, N", name, k));
+    end
+    for (int c = 1; c <= 3; c++) begin
+      after_rise();
+      expect_test(OFF_LEVELS, signature, 1'b1, $sformatf("%s finished, P+%0d", name, c));
+      after_fall();
+      expect_test(OFF_LEVELS, signature, 1'b1, $sformatf("%s finished, N+%0d", name, c));
+    end
+  endtask
+
+  // Drives the sense inputs with each step's pair only from 20 ns before to
+  // 20 ns after its falling edge, and with the complement elsewhere, so that
+  // the signature shows where the pairs are latched.
+  task automatic walk_latch_window(input logic [9:0] pattern, input string name);
+    legs_drive_sense = 1'b0;
+    {sense_a_direct, sense_b_direct} = ~pattern[9:8];
+    @(posedge clk);
+    for (int k = 0; k < 5; k++) begin
+      logic [1:0] pair;
+      pair = pattern[9 - 2 * k -: 2];
+      @(posedge clk);
+      {sense_a_direct, sense_b_direct} = ~pair;
+      #(period / 2.0 - 20.0);
+      {sense_a_direct, sense_b_direct} = pair;
+      #(40.0);
+      {sense_a_direct, sense_b_direct} = ~pair;
+    end
+    after_rise();
+    expect_test(OFF_LEVELS, pattern, 1'b1, {name, " finished"});
+    legs_drive_sense = 1'b1;
   endtask
 
   // Icarus mishandles $isunknown on a concatenation, so the check uses the
@@ -217,6 +372,8 @@ module tb_shadrv_ctrl;
     $timeformat(-9, 0, " ns", 0);
 
     // power-on reset
+    pd    = 1'b0;
+    test  = 1'b0;
     rst_n = 1'b0;
     #1;
     expect_known("in reset");
@@ -245,7 +402,7 @@ module tb_shadrv_ctrl;
     in_low_phase();
     en = 1'b1;
     repeat (4) @(posedge clk);
-    #(PERIOD / 8.0);
+    #(period / 8.0);
     pd = 1'b1;
     #1;
     expect_bridge(PD_LEVELS, "pd asserted");
@@ -296,7 +453,7 @@ module tb_shadrv_ctrl;
     en = 1'b1;
     after_rise();
     after_fall();
-    #(QUARTER);
+    #(quarter);
     en = 1'b0;
     after_rise();
     expect_bridge(HIGH_LEVELS, "drain run, P");
@@ -307,7 +464,7 @@ module tb_shadrv_ctrl;
     begin : pd_in_drain
       int falls_before;
       falls_before = bleed_falls;
-      #(QUARTER);
+      #(quarter);
       pd = 1'b1;
       #1;
       expect_bridge(PD_LEVELS, "pd in drain");
@@ -324,24 +481,169 @@ module tb_shadrv_ctrl;
     after_rise();
     expect_bridge(IDLE_LEVELS, "after drain pd, P");
 
-    // test mode holds the bridge off
+    // ------------------------------------------------------------------
+    // Test-mode sequencer at the 1 MHz test clock
+    // ------------------------------------------------------------------
+
+    set_period(TEST_PERIOD);
+
+    // a whole sequence; en is ignored
+    in_low_phase();
+    test = 1'b1;
+    en   = 1'b1;
+    #1;
+    expect_test(OFF_LEVELS, 10'b0, 1'b0, "test asserted");
+    walk(GOOD_SIGNATURE, "sequence");
+
+    // leaving test mode clears the signature and brakes at once
+    in_low_phase();
+    en   = 1'b0;
+    test = 1'b0;
+    #1;
+    expect_bridge(IDLE_LEVELS, "test released after done");
+    after_rise();
+    expect_bridge(IDLE_LEVELS, "after test, P");
+
+    // asserted again, the sequence runs again from the start
     in_low_phase();
     test = 1'b1;
     #1;
-    expect_bridge(OFF_LEVELS, "test asserted");
-    en = 1'b1;
-    for (int c = 1; c <= 4; c++) begin
-      after_rise();
-      expect_bridge(OFF_LEVELS, "test, P");
-      after_fall();
-      expect_bridge(OFF_LEVELS, "test, N");
-    end
-    en = 1'b0;
+    expect_test(OFF_LEVELS, 10'b0, 1'b0, "test asserted again");
+    walk(GOOD_SIGNATURE, "second sequence");
 
-    // Test mode needs floating legs, so its gate alone must hold the bleeds off.
+    // test asserted in a high half waits for the next rising edge
+    in_low_phase();
+    test = 1'b0;
+    @(posedge clk);
+    #(quarter);
+    test = 1'b1;
+    #1;
+    expect_test(OFF_LEVELS, 10'b0, 1'b0, "test asserted in a high half");
+    after_fall();
+    expect_test(OFF_LEVELS, 10'b0, 1'b0, "high-half start, N");
+    walk(GOOD_SIGNATURE, "high-half start");
+
+    // left in A_DOWN with enable_n high, then restarted
+    in_low_phase();
+    test = 1'b0;
+    in_low_phase();
+    test = 1'b1;
+    repeat (4) @(posedge clk);
+    #(quarter);
+    expect_test(step_rise_levels(2), 10'b00_10, 1'b0, "A_DOWN before release");
+    test = 1'b0;
+    #1;
+    expect_bridge(IDLE_LEVELS, "test released in A_DOWN");
+    after_fall();
+    expect_bridge(IDLE_LEVELS, "released in A_DOWN, N");
+    after_rise();
+    expect_bridge(IDLE_LEVELS, "released in A_DOWN, P");
+    in_low_phase();
+    test = 1'b1;
+    #1;
+    expect_test(OFF_LEVELS, 10'b0, 1'b0, "test asserted after A_DOWN release");
+    walk(GOOD_SIGNATURE, "restart");
+
+    // latch point and bit order, with sense driven in a window at each
+    // falling edge
+    in_low_phase();
+    test = 1'b0;
+    in_low_phase();
+    test = 1'b1;
+    walk_latch_window(10'b01_11_10_00_10, "latch window");
+    in_low_phase();
+    test = 1'b0;
+    in_low_phase();
+    test = 1'b1;
+    walk_latch_window(10'b10_00_01_11_01, "latch window inverted");
+
+    // pd in A_UP turns everything off and clears the sequencer. Released,
+    // the sequence restarts, and leg A, still floating high from the step
+    // that pd cut short, reads high until A_DOWN pulls it down.
+    in_low_phase();
+    test = 1'b0;
+    in_low_phase();
+    test = 1'b1;
+    repeat (3) @(posedge clk);
+    #(quarter);
+    expect_test(step_rise_levels(1), 10'b00, 1'b0, "A_UP before pd");
+    pd = 1'b1;
+    #1;
+    expect_test(OFF_LEVELS, 10'b0, 1'b0, "pd in test");
+    for (int c = 1; c <= 3; c++) begin
+      after_fall();
+      expect_test(OFF_LEVELS, 10'b0, 1'b0, "pd in test, N");
+      after_rise();
+      expect_test(OFF_LEVELS, 10'b0, 1'b0, "pd in test, P");
+    end
+    in_low_phase();
+    pd = 1'b0;
+    #1;
+    expect_test(OFF_LEVELS, 10'b0, 1'b0, "pd released in test");
+    walk(10'b10_10_00_01_00, "after pd");
+
+    // pd after done clears the signature
+    in_low_phase();
+    pd = 1'b1;
+    #1;
+    expect_test(OFF_LEVELS, 10'b0, 1'b0, "pd after done");
+    in_low_phase();
+    pd = 1'b0;
+    #1;
+    expect_test(OFF_LEVELS, 10'b0, 1'b0, "pd released after done");
+    walk(GOOD_SIGNATURE, "after pd after done");
+
+    // Reset in test mode turns everything off, because test wins over reset,
+    // and restarts the sequence. Leg B floats high from B_UP.
+    in_low_phase();
+    test = 1'b0;
+    in_low_phase();
+    test = 1'b1;
+    repeat (5) @(posedge clk);
+    #(quarter);
+    expect_test(step_rise_levels(3), 10'b00_10_00, 1'b0, "B_UP before reset");
+    rst_n = 1'b0;
+    #1;
+    expect_known("reset in test");
+    expect_test(OFF_LEVELS, 10'b0, 1'b0, "reset in test");
+    after_fall();
+    expect_test(OFF_LEVELS, 10'b0, 1'b0, "reset in test, N");
+    after_rise();
+    expect_test(OFF_LEVELS, 10'b0, 1'b0, "reset in test, P");
+    in_low_phase();
+    rst_n = 1'b1;
+    walk(10'b01_11_01_01_00, "after reset in test");
+
+    // The output gate alone must keep the sequencer's pairs off the bridge
+    // under pd and reset, and outside test mode.
+    pd = 1'b1;
+    #1;
+    force dut.test_rise_half = 4'b1111;
+    #1;
+    expect_test(OFF_LEVELS, 10'b0, 1'b0, "test gate alone, pd");
+    rst_n = 1'b0;
+    #1;
+    pd = 1'b0;
+    #1;
+    expect_test(OFF_LEVELS, 10'b0, 1'b0, "test gate alone, reset");
+    test = 1'b0;
+    #1;
+    rst_n = 1'b1;
+    #1;
+    expect_bridge(IDLE_LEVELS, "test gate alone, test low");
+    release dut.test_rise_half;
+    dut.test_rise_half = 4'b0000;
+    #1;
+    after_rise();
+    expect_bridge(IDLE_LEVELS, "after test gate, P");
+
+    // Test mode needs floating legs, so its gate alone must hold the burst
+    // pairs and the bleeds off.
+    in_low_phase();
+    test = 1'b1;
     force dut.rise_half = 5'b11101;
     #1;
-    expect_bridge(OFF_LEVELS, "test gate alone");
+    expect_test(OFF_LEVELS, 10'b0, 1'b0, "burst pairs under test");
     release dut.rise_half;
     dut.rise_half = 5'b00000;
     #1;
@@ -374,13 +676,14 @@ module tb_shadrv_ctrl;
     test = 1'b0;
     #1;
     expect_bridge(IDLE_LEVELS, "test released");
+    set_period(BURST_PERIOD);
     burst(1, 0, "after test");
 
     // reset mid-burst
     in_low_phase();
     en = 1'b1;
     repeat (5) @(posedge clk);
-    #(PERIOD / 8.0);
+    #(period / 8.0);
     rst_n = 1'b0;
     #1;
     expect_known("reset mid-burst");
@@ -391,10 +694,14 @@ module tb_shadrv_ctrl;
     expect_bridge(IDLE_LEVELS, "reset held");
 
     // Reset is not power-down: the brake holds both legs and the bleeds stay
-    // off, unless pd comes as well. rst_n masks the bleed's flop pair itself.
+    // off, unless pd comes as well. The gate alone must hold that whatever
+    // the pairs show, as they can for an instant while their clears land.
     force dut.rise_half = 5'b00001;
     #1;
-    expect_bridge(IDLE_LEVELS, "reset gate alone");
+    expect_bridge(IDLE_LEVELS, "reset gate alone, bleed pair");
+    force dut.rise_half = 5'b11111;
+    #1;
+    expect_bridge(IDLE_LEVELS, "reset gate alone, every pair");
     release dut.rise_half;
     dut.rise_half = 5'b00000;
     #1;
@@ -414,6 +721,9 @@ module tb_shadrv_ctrl;
 
     check(overlaps == 0, $sformatf("%0d request overlaps", overlaps));
     check(stray_changes == 0, $sformatf("%0d changes away from an edge", stray_changes));
+    check(stray_signature_changes == 0,
+          $sformatf("%0d signature changes away from a falling edge", stray_signature_changes));
+    check(test_violations == 0, $sformatf("%0d test-mode violations", test_violations));
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "shadrv_ctrl testbench failed");
@@ -425,7 +735,7 @@ module tb_shadrv_ctrl;
   // --------------------------------------------------------------------------
 
   initial begin
-    #(PERIOD * 400);
+    #(BURST_PERIOD * 400);
     $display("FAIL: watchdog expired");
     $display("%0d passed, %0d failed", passed, failed + 1);
     $fatal(1, "shadrv_ctrl testbench timed out");

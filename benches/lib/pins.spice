@@ -1,0 +1,28 @@
+* ============================================================================
+* pins.spice                   clock, clear and pin drivers around the logic
+* ============================================================================
+* Needs the parameter period and bench sources on nodes en_in, pd_in and
+* test_in. Rising clock edges fall at (k + 1) periods.
+
+.include $ROOT/benches/lib/drv18.spice
+.include $ROOT/benches/lib/ctrl.spice
+.include $ROOT/spice/core.spice
+.include $ROOT/spice/shadrv.spice
+
+* clock, and a clear that toggles once so that the logic sees a falling edge
+Vclk  clk_in  0 pulse(0 {vddl} {period} 2n 2n {period / 2 - 2n} {period})
+Vrst  rst_in  0 pwl(0 0 {0.1 * period} 0 {0.1 * period + 2n} {vddl}
++                   {0.2 * period} {vddl} {0.2 * period + 2n} 0
++                   {0.3 * period} 0 {0.3 * period + 2n} {vddl})
+
+* pins through standard-cell drivers
+Xdclk clk_in  clk   vddl 0 drv18
+Xden  en_in   en    vddl 0 drv18
+Xdpd  pd_in   pd    vddl 0 drv18
+Xdtst test_in test  vddl 0 drv18
+Xdrst rst_in  rst_n vddl 0 drv18
+
+* logic and driver
+Xctrl clk en pd test rst_n sense_a sense_b req_a req_b enable_p enable_n brake bleed
++ sig9 sig8 sig7 sig6 sig5 sig4 sig3 sig2 sig1 sig0 done vddl 0 ctrl
+Xdut  req_a req_b enable_p enable_n brake bleed sense_a sense_b outp outn vdd vddl 0 shadrv

@@ -51,9 +51,9 @@ The IP's pins are listed below.
 | clk | input | 1.8 V | burst clock, 40 to 300 kHz |
 | en | input | 1.8 V | burst gate, changed while clk is low |
 | pd | input | 1.8 V | power-down, high turns all four output devices off |
-| test | input | 1.8 V | test mode (the sequencer is not built yet; the bridge is held off) |
+| test | input | 1.8 V | test mode, in which the sequencer turns on one output device at a time from a 1 MHz clock, with the bleeds and the brake off |
 | rst_n | input | 1.8 V | reset, active low |
-| sig[9:0], done | output | 1.8 V | test signature (held at 0 until the sequencer is built) |
+| sig[9:0], done | output | 1.8 V | test signature, sense_a and sense_b of each step with the first step in sig[9:8] (00 10 00 01 00 when sound), and done, which rises with the last pair. Both clear when test falls, pd rises or rst_n falls |
 | outp, outn | output | 5 V | bridge legs A and B |
 | vdd, vddl, vss | supply | | 4.5 to 5.5 V, 1.62 to 1.98 V, ground |
 
@@ -84,6 +84,13 @@ frequency. Corners are tt (5.0 V, 1.8 V, 27 C), ss_cold (4.5 V, 1.62 V, -40 C), 
 | highest output after pd at the motional peak, less vdd | at most 0.3 V | 0.056 V | ff_cold, 40 kHz | extracted core |
 | shifters flip at vdd 5.5 V, vddl 1.62 V | both flip | both flip | ss_cold | schematic |
 | gate overlap during supply ramps | 0 ns | 0 ns | ss_cold, ff_cold | extracted core |
+| model against transistors, leg delay from request | within 5 % | 0.43 % | ff_cold | model and extracted core |
+| test-mode signature bits in error | 0 | 0 | every corner | extracted core |
+| failed checks of the logic bench around the model | 0 | 0 | tt parameters | model |
+| outputs unknown after reset | 0 | 0 | every mode | RTL in Icarus |
+| setup slack of the routed logic | at least 0 | 5.98 ns | ss_n40C_1v60 | routed logic |
+| hold slack of the routed logic | at least 0 | 0.242 ns | ff_n40C_1v95 | routed logic |
+| route and antenna violations | 0 | 0 | | routed logic |
 
 The drawn core has a configuration of its own. It passes DRC (the kit's KLayout deck and
 Magic's full rules) and LVS, covers 1073.8 um2 (28.88 x 37.18 um) and carries 143.4 fF of
@@ -98,8 +105,8 @@ extracted wiring capacitance. Its row compares the delays of its two channels fr
 At tt the mean skew over the 30 samples is +0.11 ns on the rising edge and -0.11 ns on the
 falling one at both frequencies. On the schematic core with estimated wire loads the worst skew
 was +0.44 and -0.43 ns (ss_cold), so the drawn core leaves skew where it was. The burst at both
-frequencies and one second-cycle edge are plotted below from an earlier `signoff run` (tt,
-schematic core). The two legs cross vdd/2 together, and the ring-down after the brake stays far
+frequencies and one second-cycle edge are plotted below from the same run (tt, extracted
+core). The two legs cross vdd/2 together, and the ring-down after the brake stays far
 below the +0.8 vdd count threshold.
 
 ![core layout](doc/img/core_layout.png)
@@ -108,9 +115,11 @@ below the +0.8 vdd count threshold.
 
 ![second-cycle rising edge at tt](doc/img/edge_tt.png)
 
-The model agreement, the test-mode signature and the logic's bench, reset test and flow are not
-built yet. They stand in signoff/pending with three of the five planted faults, and `signoff
-run` prints them as open.
+Five planted faults (tests/faults) are checked by `signoff run`: the half-bridge's hold
+capacitor left out and a predriver pull-down stage at a quarter of its width (both caught by
+the rail-excursion row), leg A's pull-down chain enabled by the brake line (test signature), the
+sense bits latched one step early (logic bench), and the NOR pull-up contacts left out of the
+core's layout (LVS). doc/datasheet.md is the datasheet.
 
 ## 5 Building and testing
 
@@ -128,13 +137,18 @@ Two commands do all the set-up and work on a fresh machine:
 | `make test` | builds everything, runs the logic testbench, synthesis, the measurement tests and `signoff run` on each configuration in signoff/ |
 
 The drawn core needs the klayout Python module, and its checks need Magic, Netgen and KLayout,
-which `signoff` calls. Other targets are run by hand and never by CI:
+which `signoff` calls. The logic's flow needs OpenROAD and the stock OpenROAD flow scripts in
+$FLOW_HOME. Other targets are run by hand and never by CI:
 
 | command | what it does |
 |---|---|
 | `make layout` | draws the core into build/gds/core.gds (GDS is never committed) |
 | `make pdpeak` | the burst cut short by pd at the motional current's peak, tt, 40 kHz |
 | `make crossings` | the kit's passive corners against the opposite transistor corner (sweeps/passives.toml) |
+| `make flow` | the stock OpenROAD flow on the control logic, with its slacks and violations |
+| `make resettest`, `make logicbench` | the reset test and the logic bench around the model |
+| `make params` | the model's tt parameter file, tests/cases/model_params_tt.txt |
+| `make longburst` | 200-cycle bursts through the model at every corner, with DC and even-order content |
 | `make plots` | the datasheet plots in doc/img from the last sign-off run (needs matplotlib) |
 
 The block benches nop, lsctl, ratio, stage, bleed and sense are design aids for `signoff sim`.
@@ -152,5 +166,7 @@ and calls `make test`.
 | meas/ | the figures that the whole-circuit benches print, taken from their records |
 | signoff/ | the sign-off configurations (shadrv, the drawn core), locked limits and the pending list |
 | sweeps/ | configurations for runs outside CI |
-| tests/ | measurement tests, the logic testbench and a d_cosim smoke deck |
+| tests/ | measurement and model tests, the logic testbenches, planted faults and the model's tt parameters |
+| model/ | the real-number model, its characterisation decks and the model bench |
+| flow/ | the stock OpenROAD flow script for the control logic |
 | doc/ | design review, design notes and plots |

@@ -114,6 +114,35 @@ and pd, when a bench holds it high, rises once after time 0.
 and the run goes on with dead outputs or hangs. `make test` builds it before any bench, and the
 burst bench then counts zero cycles, which fails.
 
+**Sequencer flops unknown until the first edge.** With pd and test set by declaration
+initialisers, the sequencer's clear was low from time 0 with no edge, and Icarus left its flops
+unknown until the first clock edge. The testbench now sets them in its initial block. Silicon
+clears by level, and in the d_cosim runs sig is unknown only until the first falling edge, which
+touches no bridge input.
+
+**Restart near a clock edge.** Synthesis recoded the burst machine one-hot, so a release of the
+sequencer's clear near a rising edge could not rely on a one-bit change of the step register. A
+`started` flop, the only one whose input differs from its cleared value at release, now gates the
+first step. It costs one clock.
+
+**Reset glitch.** A clear drops both flops of a double-edge pair at once, and their XOR could pulse
+for the skew between the two. rst_n now gates the requests and enable_p and forces the brake, as pd
+and test did already. The claim is that the mask closes on a shorter path than clear, flop and
+XOR. On the routed netlist (logicflow, slow and fast views, derates on) every bridge output keeps
+it, with the least margin 0.076 ns (test to req_b, fast corner). Nothing in the flow holds that
+margin, so it must be checked again after the logic is resynthesised.
+
+**Slow corner of the cells.** At 1.6 V the sky130hd cells are slower cold than hot on this netlist
+(setup slack 5.91 ns at ss_n40C_1v60 against 6.58 ns at ss_100C_1v60 on one routed design). The
+flow therefore repairs at ss_n40C_1v60, which is also the project's ss_cold within 20 mV, and the
+timing session also times ss_100C_1v60. The kit has no 125 C or 1.98 V view, and the 5 % derate
+covers the difference.
+
+**Output delays ate the budget.** set_output_delay made the logic's outputs clocked endpoints, and
+the 45 to 55 % duty-cycle uncertainty then came off their 10 ns budget (-42 ns slack). The outputs
+feed the analog blocks and the tester, which take them without a clock, so they carry
+set_max_delay alone.
+
 ## 7 Benches
 
 **Fixed small time step.** The burst bench with a 2 ns step took 9.5 minutes for one run at
@@ -149,6 +178,21 @@ it was.
 printed 0.75 V of rail excursion at one edge and 0.007 V at later identical edges. A 0.5 ns step
 gave 0.009 V, and reltol=1e-4 at the 2 ns step gave 0.005 V in 54 s against 34 s. The drive deck
 now sets reltol=1e-4.
+
+**Logic bench too slow.** The first logicbench ran 40 kHz bursts and 0.8 ms ring-downs through
+the model and took 6 min 51 s, because the model advances about 11 us of simulated time a
+second while the transducer rings. Burst framing does not depend on the burst frequency, and the
+transistor burst rows cover 40 kHz, so the bench now runs the 300 kHz load with windows of ten
+clocks (7.5 s).
+
+**Peak supply current of the ramp bench.** The ramp bench's peak vdd current at ff_cold read
+413 mA with the first logic and 470 mA after the sequencer went in, and 413 mA again for the
+same deck with the KLU solver (`signoff sim signoff/shadrv.toml ramp --corner ff_cold`, both
+solvers). The peak is the normal edge current into C0, a spike of a few nanoseconds whose
+sampled top depends on the time steps. No row judges it, and the overlap row reads 0 ns in every
+case. The ramp run itself takes 16 to 17 minutes at ff_cold with either solver, so it sets the
+length of `signoff run`, and `make signoff` runs the other configurations beside it at low
+priority.
 
 ## 8 Drawn core
 
@@ -227,3 +271,48 @@ thresholds stay between 2.0 and 3.0 V with 7.8 to 12 % hysteresis, and a floatin
 (100 pF on at least 1.03 MOhm) stays above 0.9 vdd for about 10 us, so a 1 MHz test clock can
 still tell a floating leg from a driven one. Skew is from single nominal runs, not the rows'
 3 sigma of 30 samples.
+
+## 10 Model
+
+The model (model/shadrv_model.sv) takes every delay, edge, resistance and threshold from the
+block runs of the model bench at the same corner: the extracted core probed at its labelled inner
+nets, one predriver, one half-bridge (DC sweep for the branch resistance, AC run for the leg
+capacitance) and the sense comparator. Figures are from `signoff sim signoff/shadrv.toml model`.
+
+**Inverted phase sources.** The first predriver deck drove up and dn inverted, because the 5 V
+phase driver in the deck is two inverters, not one. Found from the signs of the first figures and
+fixed before any was used.
+
+**A pull-up on with its pull-down.** The first half-bridge sweep had the pull-down's gate high in
+the pull-up run. Fixed.
+
+**Expressions in control-section tran lines.** ngspice does not evaluate braced expressions in a
+`tran` command inside .control. The decks use a .tran line and `run`.
+
+**Every step at the finest size.** The stepper reset to its 0.1 ns step at every wake, because a
+wake timed to the coarse step was taken for a ramp corner. The results were right and five times
+slower. Only ramp corners reset the step now.
+
+**vvp out of memory.** A ramp corner a rounding error after the current time gave a zero-length
+wait in a loop. Corners closer than 1 ps now count as reached.
+
+**Diagonal split by a clamp.** A half-bridge delay from gate to half current is slightly negative
+on turn-on (-0.04 to -0.06 ns). Clamping it to the gate time put 21 ps between a diagonal's two
+devices and 0.15 V of rail excursion in a closed-loop run against 0.05 V on transistors. The
+predriver and half-bridge delays are now added before the ramp is placed (0.009 V).
+
+**Step size.** The model steps 0.1 ns at every ramp corner and grows 10 % a step up to 5 ns.
+Against a 0.01 ns step the leg crossings move by at most 0.007 ns, and a 0.5 ns start moves them
+0.3 ns (0.7 %), which would eat much of the 5 % budget at ff_cold.
+
+**Sampled harmonics.** The first long-burst analysis sampled the model on a fixed grid of 2048
+points a period and read the second harmonic at -89 dB with symmetric parameters, because each
+sample held the last model step. The record now keeps every step and the harmonics integrate it
+piecewise linearly (floor below -170 dB). A 40-cycle window with 20 skipped still held the
+transducer's start at 40 kHz (Q about 20), so the long bursts run 200 cycles and analyse the last
+100.
+
+**Skew cannot be applied as a delay.** Delaying one device of a diagonal by 0.5 ns moved both
+legs' crossings by 0.27 ns and left the skew where it was, because the legs are tied by C0. The
+long bursts apply the measured skew as a scale of leg A's branch resistance, found by secant
+steps on the model's own skew.

@@ -1,0 +1,221 @@
+# shadrv datasheet
+
+Bridge-tied-load piezo transmit driver, SKY130
+
+## 1 Description
+
+shadrv drives a floating piezo transducer between two 5 V half-bridges, leg A (outp) and leg B
+(outn), from 1.8 V burst logic. It is meant for industrial ultrasonic ranging at 40 to 300 kHz.
+The main figure is the skew between the legs, which is kept well within 5 ns so that the
+transducer sees no DC or even-order drive.
+
+The control logic turns the burst clock and the burst gate into two phase requests. A
+cross-coupled-NOR non-overlap generator never raises both, and each phase is lifted to 5 V by
+its own cross-coupled level shifter. One shifter drives the pull-up of one leg and the
+pull-down of the other, so both output edges of a transition start from one shifter event.
+The two non-overlap cells and the two shifters form the core, drawn as one common-centroid
+cell. Each leg has a predriver with one tapered chain per output device, and each chain's first
+stage applies the enables, the brake and an interlock that holds a device off until the other
+device of its leg is off. Every output branch carries matched poly ballast, so the legs' common
+mode stays at vdd/2 at every corner, and each output carries 50 pF of MIM capacitance that holds
+the common mode while a diagonal turns on. A Schmitt comparator on each output reports the leg's
+level to the test-mode sequencer.
+
+```
+           1.8 V domain                            |  5 V domain
+clk  -+                      req_a                 |
+en   -+--[ shadrv_ctrl ]----------[ nop_cell A ]---+--[ ls A ]---+--> leg A pull-up, leg B pull-down
+pd   -+   (SystemVerilog) \ req_b [ nop_cell B ]---+--[ ls B ]---+--> leg B pull-up, leg A pull-down
+test -+                    \        cross-coupled  |
+rst_n-+                     +-- enable_p, enable_n, brake --[ lsctl x3 ]--> gated first stages
+                            +-- bleed (vddl level) ----------------------> bleed devices
+                                                   |  [ predriver A ]--[ halfbridge A ]--outp
+sense_a, sense_b <---------------------------------+--[ predriver B ]--[ halfbridge B ]--outn
+                              [ sense A ], [ sense B ] on outp, outn
+```
+
+## 2 Pins
+
+The IP's pins are listed below.
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| clk | input | 1.8 V | burst clock, 40 to 300 kHz; 1 MHz sequencer clock in test mode |
+| en | input | 1.8 V | burst gate, changed while clk is low |
+| pd | input | 1.8 V | power-down, high turns all four output devices off |
+| test | input | 1.8 V | selects the test-mode sequencer |
+| rst_n | input | 1.8 V | reset, active low |
+| sig[9:0] | output | 1.8 V | test signature, two sense bits for each of five steps |
+| done | output | 1.8 V | signature complete |
+| outp, outn | output | 5 V | bridge legs A and B |
+| vdd | supply | | 4.5 to 5.5 V |
+| vddl | supply | | 1.62 to 1.98 V |
+| vss | supply | | ground |
+
+## 3 Operation
+
+### 3.1 Bursts
+
+A burst starts one clock after the first rising edge of clk at which en is high, and en high at
+N rising edges gives exactly N whole differential cycles. Phase A (outp high, outn low) runs
+while clk is high and phase B while it is low. The figure below shows 8-cycle bursts into the
+300 kHz and 40 kHz loads.
+
+![8-cycle bursts at tt](img/burst_tt.png)
+
+Both output edges of a transition start from one shifter event and settle through matched
+ballast, so the legs cross vdd/2 together. One rising edge is shown below.
+
+![second-cycle rising edge at tt](img/edge_tt.png)
+
+The non-overlap generator leaves both devices of a leg off between phases. The dead time at the
+output-device gates is shown below at a mid-burst phase change.
+
+![gate drive at a phase change](img/gates_tt.png)
+
+### 3.2 Brake and bleed
+
+Between bursts the bridge brakes with both pull-downs on and both pull-ups masked, so the
+transducer is shorted and its ring-down is spent in its own motional resistance. At the end of
+a burst the pull-ups are masked, leg A holds low and leg B drains C0 through a current-limited
+bleed for half a clock, and only then does the brake short both legs. The brake is released half
+a clock before the first phase of the next burst.
+
+### 3.3 Power-down
+
+pd turns all four output devices off through two independent paths, the phase requests and the
+enables. With vddl present, pd also holds both bleeds on, so a burst cut short by pd rings down
+in the transducer's own resistance, and the outputs are held low in power-down. With vddl absent
+every 5 V control line defaults to off and the outputs float.
+
+### 3.4 Test mode
+
+Test mode runs at a 1 MHz clock with 50 pF on each output and no transducer. The sequencer
+turns on one output device at a time: all off, leg A pull-up, leg A pull-down, leg B pull-up and
+leg B pull-down. A mask that removes a device changes half a clock before the phase change, and
+a mask that admits one changes with it. Both sense bits are latched half a clock after each
+step's phase change, and done rises with the signature. The bleeds and the brake are off in test
+mode, so a pull-down that does not conduct leaves its leg floating high and reads 1. The
+expected signature, sense_a and sense_b for each step, first step first, is given below.
+
+| step | device on | sense_a | sense_b |
+|---|---|---|---|
+| 1 | none | 0 | 0 |
+| 2 | leg A pull-up | 1 | 0 |
+| 3 | leg A pull-down | 0 | 0 |
+| 4 | leg B pull-up | 0 | 1 |
+| 5 | leg B pull-down | 0 | 0 |
+
+## 4 Electrical characteristics
+
+The corners are tt (5.0 V, 1.8 V, 27 C), ss_cold (4.5 V, 1.62 V, -40 C), ss_hot (4.5 V,
+1.62 V, 125 C) and ff_cold (5.5 V, 1.98 V, -40 C), with slow corners on high and fast corners on
+low resistor and capacitor models. The load is the Butterworth-Van Dyke model of the transducer
+(C0 1 nF, Cm 0.1 nF, Rm 2 kOhm, Lm 158 mH at 40 kHz or 2.81 mH at 300 kHz) with both sense
+dividers. The table gives the least and greatest figure over the corners, the typical one at tt
+and the limit. Every figure is from `signoff run signoff/shadrv.toml` on 2026-12-23, with the
+core simulated from its extracted layout and the other blocks from their schematics.
+
+| parameter | conditions | min | typ | max | limit | source |
+|---|---|---|---|---|---|---|
+| burst cycles | en high at 8 rising edges, 40 and 300 kHz | 8 | 8 | 8 | exactly 8 | extracted core |
+| skew, outp rising | mean of 30 mismatch samples | -0.12 ns | +0.11 ns | +0.37 ns | | extracted core |
+| skew, outp rising | 3 sigma about the mean, worst corner | | | 0.46 ns | within 5 ns (stretch 2 ns) | extracted core |
+| skew, outp falling | mean of 30 mismatch samples | -0.37 ns | -0.11 ns | +0.12 ns | | extracted core |
+| skew, outp falling | 3 sigma about the mean, worst corner | | | -0.44 ns | within 5 ns (stretch 2 ns) | extracted core |
+| dead time at the output gates | 300 kHz load, every gap of a 3-cycle burst | 9.98 ns | 16.5 ns | 27.5 ns | at least 2 ns | extracted core |
+| differential swing | 300 kHz load, vdd 4.5 V | 8.77 Vpp | 8.82 Vpp | 8.85 Vpp | at least 8.6 Vpp | extracted core |
+| differential 10-90 % edge | 300 kHz load | 59.9 ns | 73.5 ns | 94.6 ns | at most 150 ns | extracted core |
+| vdd current | 300 kHz, continuous drive, tt | | 8.13 mA | | at most 17 mA | extracted core |
+| power-down vdd current | 125 C, vdd 5.5 V, vddl 1.98 V | 0.056 uA | 0.11 uA | 0.25 uA | at most 2 uA | extracted core |
+| lowest output | burst, brake and 0.8 ms of ring-down | -0.061 V | -0.058 V | -0.043 V | at least -0.3 V | extracted core |
+| highest output, less vdd | burst, brake and 0.8 ms of ring-down | 0.041 V | 0.049 V | 0.056 V | at most 0.3 V | extracted core |
+| rail excursion during edges | 300 kHz load | 0.034 V | 0.040 V | 0.050 V | at most 0.3 V | extracted core |
+| lowest output after pd | pd at the motional peak, 40 kHz | -0.117 V | -0.112 V | -0.081 V | at least -0.3 V | extracted core |
+| highest output after pd, less vdd | pd at the motional peak, 40 kHz | 0.043 V | 0.049 V | 0.056 V | at most 0.3 V | extracted core |
+| gate overlap during supply ramps | ss_cold and ff_cold | 0 ns | | 0 ns | 0 ns | extracted core |
+| peak vdd current during supply ramps | ss_cold and ff_cold, edge current into C0 | 276 mA | | 470 mA | | extracted core |
+
+The test mode and the control logic are judged by the figures below, from the same run. The
+signature is taken on transistors with the sequencer co-simulated, and the slacks from the
+routed logic (sky130hd, stock OpenROAD flow, slow and fast corners, 5 % derate).
+
+| parameter | conditions | min | typ | max | limit | source |
+|---|---|---|---|---|---|---|
+| signature bits in error | 1 MHz, 50 pF on each output, every corner | 0 | 0 | 0 | 0 | extracted core |
+| setup slack | 1 MHz clock, ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 | | | 5.98 ns | at least 0 | routed logic |
+| hold slack | same | | | 0.242 ns | at least 0 | routed logic |
+| route and antenna violations | | | | 0 | 0 | routed logic |
+| unknown outputs after reset | burst idle, en high, pd, test | | | 0 | 0 | RTL (Icarus) |
+| failed checks around the model | bursts, brake, pd, test signature | | | 0 | 0 | model |
+
+Skew over the 30 mismatch samples at each corner and frequency is plotted below.
+
+![skew over mismatch samples](img/skew_samples.png)
+
+## 5 Model
+
+model/shadrv_model.sv is a timed real-number SystemVerilog model of the driver. Each phase
+request passes the core's request path and, on a handover, waits for the other channel's delay
+line, then the shifter and the predriver. Each output branch then ramps into conduction over its
+measured current edge, with a resistance linear in the voltage across it, and the
+Butterworth-Van Dyke load or the tester's 50 pF is integrated by the trapezoidal rule. The brake,
+the enables, the interlock, the current-limited bleed and the sense comparators with their
+hysteresis are modelled, and drain-junction clamps and the comparator delay are not.
+
+The model bench characterises the blocks at the corner (the core from its extracted netlist, a
+predriver, a half-bridge and the sense comparator), writes the parameter file, runs the model
+in Icarus and the whole circuit on transistors, and compares each leg's propagation delay from
+its request (req_a, req_b) to its 50 % crossing. The table gives the model and transistor delays
+from the same run as section 4.
+
+| corner | leg A rise (model / transistors) | leg A fall | leg B rise | leg B fall | largest error |
+|---|---|---|---|---|---|
+| tt | 41.79 / 41.93 ns | 41.68 / 41.74 ns | 41.76 / 41.91 ns | 41.71 / 41.76 ns | 0.36 % |
+| ss_cold | 47.55 / 47.70 ns | 47.17 / 47.19 ns | 47.52 / 47.67 ns | 47.19 / 47.21 ns | 0.32 % |
+| ss_hot | 60.26 / 60.39 ns | 60.35 / 60.42 ns | 60.21 / 60.34 ns | 60.39 / 60.46 ns | 0.21 % |
+| ff_cold | 30.43 / 30.56 ns | 30.57 / 30.57 ns | 30.42 / 30.55 ns | 30.58 / 30.58 ns | 0.43 % |
+
+The limit is 5 % at every corner. One edge of both is plotted below.
+
+![model against transistors](img/model_edge_tt.png)
+
+Long bursts use the model. `make longburst` characterises the model at each corner, applies the
+worst skew (3 sigma bound) of the sign-off run and the core's channel delay difference at that
+corner, runs 200 cycles at 40 and 300 kHz and gives the DC and even-order content of outp - outn
+over the last 100 cycles against the fundamental. The core configuration has no ss_hot corner,
+so ss_hot takes ss_cold's channel difference. The figures below are from `make longburst` on
+2026-12-23, with the skew and channel figures of that day's sign-off runs on the extracted core.
+
+| corner | burst | DC | 2nd harmonic | 4th harmonic |
+|---|---|---|---|---|
+| tt | 40 kHz | -120.1 dB | -88.1 dB | -89.9 dB |
+| tt | 300 kHz | -80.1 dB | -72.6 dB | -72.9 dB |
+| ss_cold | 40 kHz | -94.1 dB | -82.3 dB | -83.2 dB |
+| ss_cold | 300 kHz | -72.4 dB | -65.8 dB | -66.1 dB |
+| ss_hot | 40 kHz | -86.3 dB | -81.9 dB | -81.5 dB |
+| ss_hot | 300 kHz | -69.8 dB | -64.1 dB | -64.4 dB |
+| ff_cold | 40 kHz | -95.2 dB | -92.3 dB | -91.6 dB |
+| ff_cold | 300 kHz | -79.6 dB | -74.1 dB | -74.2 dB |
+
+With no mismatch applied the even-order content stays below -110 dB, so the core's channel
+delay difference sets these figures.
+
+## 6 Layout
+
+The core is drawn by layout/core.py with klayout.db and checked by `signoff run
+signoff/core.toml`: zero DRC errors in the kit's KLayout deck and in Magic's full rules, and an
+LVS match of 64 devices and 7 ports. Channel B is channel A turned 180 degrees about the cell
+centre, so every matched pair of devices is centred on one point and both channels' routes have
+the same length on the same layers. The 1.8 V devices sit at the centre and the thick-oxide
+devices at the edges, and every row ends in a dummy. The core's figures are given below, from
+the same run.
+
+| parameter | conditions | min | typ | max | limit | source |
+|---|---|---|---|---|---|---|
+| area | 28.88 x 37.18 um | | 1073.8 um2 | | | extracted core |
+| wiring capacitance | all nets | | 143.4 fF | | | extracted core |
+| channel delay difference, rising | mean plus 3 sigma of 30 samples, magnitude, tt, ss_cold, ff_cold | 0.18 ns | 0.33 ns | 0.62 ns | within 1 ns | extracted core |
+| channel delay difference, falling | mean plus 3 sigma of 30 samples, magnitude, tt, ss_cold, ff_cold | 0.014 ns | 0.023 ns | 0.049 ns | within 1 ns | extracted core |
+
+![core layout](img/core_layout.png)
