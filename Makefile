@@ -56,11 +56,22 @@ synth: $(RTL)
 
 .PHONY: layout
 
-layout: $(BUILD)/gds/core.gds
+layout: $(BUILD)/gds/core.gds $(BUILD)/gds/halfbridge.gds $(BUILD)/layout/halfbridge.spice
 
-$(BUILD)/gds/core.gds: layout/core.py
+$(BUILD)/gds/core.gds: layout/core.py layout/canvas.py
 	@mkdir -p $(@D)
 	$(PYTHON) layout/core.py $@
+
+$(BUILD)/gds/halfbridge.gds: layout/halfbridge.py layout/canvas.py
+	@mkdir -p $(@D)
+	$(PYTHON) layout/halfbridge.py $@
+
+# Magic's extraction of the leg with its parallel fingers merged, 5 transistors
+# a leg in place of 71, for simulation
+$(BUILD)/layout/halfbridge.spice: $(BUILD)/gds/halfbridge.gds spice/halfbridge.spice layout/merge.py
+	@mkdir -p $(@D)
+	$(SIGNOFF) extract -D merged= --to $(@D)/magic --out $(@D)/extract signoff/halfbridge.toml halfbridge
+	$(PYTHON) layout/merge.py $(@D)/magic/halfbridge.spice $@
 
 # ----------------------------------------------------------------------------
 # Main job: the 8-cycle burst at 40 and 300 kHz, typical corner

@@ -17,11 +17,7 @@ Ven   en_in   0 pwl(0 0 {2.75 * period} 0 {2.75 * period + 2n} {vddl}
 Vpd   pd_in   0 0
 Vtest test_in 0 0
 
-* drain junctions of every device on a pad: pull-up, pull-down and bleed of each leg
 .save v(outp) v(outn) v(vdd)
-+ @m.xdut.xhba.xmp.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xdut.xhbb.xmp.msky130_fd_pr__pfet_g5v0d10v5[ibd]
-+ @m.xdut.xhba.xmn.msky130_fd_pr__nfet_g5v0d10v5[ibd] @m.xdut.xhbb.xmn.msky130_fd_pr__nfet_g5v0d10v5[ibd]
-+ @m.xdut.xhba.xmb.msky130_fd_pr__nfet_g5v0d10v5[ibd] @m.xdut.xhbb.xmb.msky130_fd_pr__nfet_g5v0d10v5[ibd]
 .tran 10n {12 * period + 0.8m} 0 {period / 50}
 
 .control
@@ -29,14 +25,8 @@ run
 let outp = v(outp)
 let outn = v(outn)
 let vdd  = v(vdd)
-let idiode = abs(@m.xdut.xhba.xmp.msky130_fd_pr__pfet_g5v0d10v5[ibd])
-+ + abs(@m.xdut.xhbb.xmp.msky130_fd_pr__pfet_g5v0d10v5[ibd])
-+ + abs(@m.xdut.xhba.xmn.msky130_fd_pr__nfet_g5v0d10v5[ibd])
-+ + abs(@m.xdut.xhbb.xmn.msky130_fd_pr__nfet_g5v0d10v5[ibd])
-+ + abs(@m.xdut.xhba.xmb.msky130_fd_pr__nfet_g5v0d10v5[ibd])
-+ + abs(@m.xdut.xhbb.xmb.msky130_fd_pr__nfet_g5v0d10v5[ibd])
 set wr_singlescale
 set wr_vecnames
-wrdata burst.txt outp outn vdd idiode
+wrdata burst.txt outp outn vdd
 .endc
 .end

@@ -25,11 +25,7 @@ Vtest test_in 0 0
 * any current that the figures depend on.
 .option abstol=1e-10
 
-* drain junctions of every device on a pad: pull-up, pull-down and bleed of each leg
 .save v(outp) v(outn) v(vdd)
-+ @m.xdut.xhba.xmp.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xdut.xhbb.xmp.msky130_fd_pr__pfet_g5v0d10v5[ibd]
-+ @m.xdut.xhba.xmn.msky130_fd_pr__nfet_g5v0d10v5[ibd] @m.xdut.xhbb.xmn.msky130_fd_pr__nfet_g5v0d10v5[ibd]
-+ @m.xdut.xhba.xmb.msky130_fd_pr__nfet_g5v0d10v5[ibd] @m.xdut.xhbb.xmb.msky130_fd_pr__nfet_g5v0d10v5[ibd]
 .tran 10n {pd_at * period + 0.5m} 0 {period / 50}
 
 .control
@@ -37,14 +33,8 @@ run
 let outp = v(outp)
 let outn = v(outn)
 let vdd  = v(vdd)
-let idiode = abs(@m.xdut.xhba.xmp.msky130_fd_pr__pfet_g5v0d10v5[ibd])
-+ + abs(@m.xdut.xhbb.xmp.msky130_fd_pr__pfet_g5v0d10v5[ibd])
-+ + abs(@m.xdut.xhba.xmn.msky130_fd_pr__nfet_g5v0d10v5[ibd])
-+ + abs(@m.xdut.xhbb.xmn.msky130_fd_pr__nfet_g5v0d10v5[ibd])
-+ + abs(@m.xdut.xhba.xmb.msky130_fd_pr__nfet_g5v0d10v5[ibd])
-+ + abs(@m.xdut.xhbb.xmb.msky130_fd_pr__nfet_g5v0d10v5[ibd])
 set wr_singlescale
 set wr_vecnames
-wrdata pdpeak.txt outp outn vdd idiode
+wrdata pdpeak.txt outp outn vdd
 .endc
 .end

@@ -6,52 +6,19 @@ import sys
 
 import klayout.db as db
 
-LAYERS = {
-    "nwell": (64, 20), "diff":  (65, 20), "tap":   (65, 44), "poly": (66, 20),
-    "licon": (66, 44), "li":    (67, 20), "mcon":  (67, 44), "met1": (68, 20),
-    "via":   (68, 44), "met2":  (69, 20), "label": (68, 5),  "nsdm": (93, 44),
-    "psdm":  (94, 20), "npc":   (95, 20), "hvi":   (75, 20),
-}
-
-layout = db.Layout()
-layout.dbu = 0.001
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
-cell = None
-place = db.DCplxTrans()
-
-
-def new_cell(name):
-    global cell
-    cell = layout.create_cell(name)
-    return cell
+import canvas
+from canvas import box, label, square
 
 
 # ----------------------------------------------------------------------------
-# Shapes
+# Contacts
 # ----------------------------------------------------------------------------
-
-def box(name, x1, y1, x2, y2):
-    shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-    cell.shapes(layer[name]).insert(place * shape)
-
-
-def square(name, x, y, size):
-    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def label(text, x, y):
-    cell.shapes(layer["label"]).insert(db.DText(text, db.DTrans(place * db.DPoint(x, y))))
-
 
 def cuts(y1, y2, margin):
     count = max(1, int((y2 - y1 - 2 * margin + 0.17) / 0.34 + 1e-6))
     first = (y1 + y2) / 2 - (count - 1) * 0.17
     return [first + 0.34 * k for k in range(count)]
 
-
-# ----------------------------------------------------------------------------
-# Contacts
-# ----------------------------------------------------------------------------
 
 def mcon(x, y):
     square("li", x, y, 0.17)
@@ -65,279 +32,357 @@ def via(x, y):
     square("met2", x, y, 0.32)
 
 
-def gate_contact(x, y):
-    box("poly", x - 0.135, y - 0.165, x + 0.135, y + 0.165)
+def gate_contact(x, y, width=0.27):
+    box("poly", x - width / 2, y - 0.165, x + width / 2, y + 0.165)
     square("licon", x, y, 0.17)
     box("li", x - 0.125, y - 0.165, x + 0.125, y + 0.165)
 
 
-# ----------------------------------------------------------------------------
-# Transistors
-# ----------------------------------------------------------------------------
-
-def span(l, fingers):
-    return 0.58 + fingers * l + (fingers - 1) * 0.28
-
-
-def mos(x, y, w, l, fingers=1, contacted=None):
-    pitch = l + 0.28
-    right = x + span(l, fingers)
-    box("diff", x, y, right, y + w)
-    columns = [x + 0.15 + k * pitch for k in range(fingers + 1)]
-    gates = [x + 0.29 + l / 2 + k * pitch for k in range(fingers)]
-    for gate in gates:
-        box("poly", gate - l / 2, y - 0.13, gate + l / 2, y + w + 0.13)
-    for k, column in enumerate(columns):
-        if contacted is not None and k not in contacted:
-            continue
-        rows = cuts(y, y + w, 0.06)
-        for row in rows:
-            square("licon", column, row, 0.17)
-        box("li", column - 0.085, min(rows) - 0.165, column + 0.085, max(rows) + 0.165)
-    return columns, gates, right
-
-
-def tap(x1, y1, x2, y2, kind):
-    box("tap", x1, y1, x2, y2)
-    box("psdm" if kind == "p" else "nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-    yc = (y1 + y2) / 2
+def tap(x1, y, x2, kind):
+    box("tap", x1, y - 0.205, x2, y + 0.205)
+    box("psdm" if kind == "p" else "nsdm", x1 - 0.125, y - 0.33, x2 + 0.125, y + 0.33)
     count = int((x2 - x1 - 0.24 + 0.17) / 0.34 + 1e-6)
     first = (x1 + x2) / 2 - (count - 1) * 0.17
     for k in range(count):
-        square("licon", first + 0.34 * k, yc, 0.17)
-    box("li", x1, yc - 0.085, x2, yc + 0.085)
+        square("licon", first + 0.34 * k, y, 0.17)
+    box("li", x1, y - 0.085, x2, y + 0.085)
 
 
 # ----------------------------------------------------------------------------
-# Floorplan of channel A, below the centre line
+# Devices
 # ----------------------------------------------------------------------------
-# Channel B is channel A turned 180 degrees about the cell's centre, so every
-# device, route and label of one channel has an exact twin in the other.
+# Each island is one half of one channel's device. The lower half of a
+# section holds a half of both channels, a beside b, and the upper half is its
+# mirror about the section's centre rail with a and b exchanged. Every matched
+# device is therefore a cross-quad (a b / b a) about one point.
+#
+# A column "-" has no contacts (the NOR's series node). "vss/line2" is vss in
+# the lower half and line2 in the upper, for the delay line's series halves.
+# fb is the other channel's delayed.
 
-RAIL = {"vddl": 0.0, "vss": -7.255, "vdd": -18.055}
-
-ROWS = {
-    #        edge     aligned   band
-    "n18": (-6.35,  "bottom", "up"),
-    "p18": (-0.90,  "top",    "down"),
-    "n5":  (-8.30,  "top",    "down"),
-    "p5":  (-13.80, "top",    "up"),
-}
-
-TRACKS = {
-    "18": {"nor": -3.90, "inb": -3.90,
-           "fb": -4.45, "phase": -4.45, "line2": -4.45, "delayed": -4.45,
-           "req": -5.00, "reqb": -5.00, "norb": -5.00, "line1": -5.00, "line3": -5.00},
-    "5":  {"phase": -10.70, "inb": -11.25, "mid": -11.80, "midb": -11.80,
-           "out": -12.35, "outb": -12.35, "latchb": -12.90, "latch": -13.45},
-}
-
-# A column net "-" is left without contacts (the NOR's series node), and "."
-# leaves that column without diffusion in the row.
-
-# non-overlap cell and shifter input inverter, N and P sharing each gate column
-#            stage        l     N w   N columns              N gates        P w   P columns              P gates        pads
+#            stage       N devices      w     l     columns        gates        P devices      w     l     columns         gates
 STAGES_18 = [
-    ("dummy",     0.15, 0.65, "vss vss",               "vss",         1.3,  "vddl vddl",             "vddl",        {}),
-    ("request",   0.15, 0.65, "vss reqb",              "req",         1.3,  "vddl reqb",             "req",         {"req": 0}),
-    ("nor",       0.15, 0.65, "vss nor vss",           "fb reqb",     2.6,  "vddl - nor",            "fb reqb",     {"fb": 0, "reqb": 2}),
-    ("buffer",    0.15, 0.65, "vss norb",              "nor",         1.3,  "vddl norb",             "nor",         {"nor": 0}),
-    ("driver",    0.15, 1.0,  "phase vss phase",       "norb norb",   2.0,  "phase vddl phase",      "norb norb",   {"norb": 1}),
-    ("input",     0.15, 1.0,  "vss inb",               "phase",       2.0,  "vddl inb",              "phase",       {"phase": 0}),
-    ("line1",     0.15, 0.42, "vss line1",             "phase",       0.84, "vddl line1",            "phase",       {"phase": 0}),
-    ("line2",     6.0,  0.42, "vss line2",             "line1",       0.84, "vddl line2",            "line1",       {"line1": 0}),
-    ("line3",     6.0,  0.42, "vss line3",             "line2",       0.84, "vddl line3",            "line2",       {"line2": 0}),
-    ("delayed",   0.15, 0.65, "vss delayed",           "line3",       1.3,  "vddl delayed",          "line3",       {"line3": 0}),
-    ("dummy",     0.15, 0.65, "vss vss",               "vss",         1.3,  "vddl vddl",             "vddl",        {}),
+    ("dummy",   (None,         0.65, 0.15, "vss vss",      "vss"),     (None,         0.65, 0.15, "vddl vddl",    "vddl")),
+    ("request", ("XMNR",       0.65, 0.3,  "vss reqb",     "req"),     ("XMPR",       0.65, 0.15, "vddl reqb",    "req")),
+    ("nor",     ("XMNB XMNA",  0.65, 0.3,  "vss nor vss",  "fb reqb"), ("XMPB XMPA",  1.3,  0.15, "vddl - nor",   "fb reqb")),
+    ("buffer",  ("XMN1",       0.65, 0.3,  "vss norb",     "nor"),     ("XMP1",       0.65, 0.15, "vddl norb",    "nor")),
+    ("driver",  ("XMN2",       1.0,  0.15, "vss phase",    "norb"),    ("XMP2",       2.0,  0.15, "vddl phase",   "norb")),
+    ("input",   ("XMNI",       0.5,  0.15, "vss inb",      "phase"),   ("XMPI",       1.0,  0.15, "vddl inb",     "phase")),
+    ("line1",   ("XMND1",      0.42, 0.3,  "vss line1",    "phase"),   ("XMPD1",      0.42, 0.15, "vddl line1",   "phase")),
+    ("dummy",   (None,         0.65, 0.15, "vss vss",      "vss"),     (None,         0.65, 0.15, "vddl vddl",    "vddl")),
+]
+
+# long stages of the delay line and its output stage, in a section of their own
+# below; line2 and line3 are the slowest nodes, so their wires stay short
+STAGES_DELAY = [
+    ("dummy",   (None,         0.42, 0.15, "vss vss",      "vss"),     (None,         0.42, 0.15, "vddl vddl",    "vddl")),
+    ("delayed", ("XMND4",      0.65, 0.3,  "vss delayed",  "line3"),   ("XMPD4",      0.65, 0.15, "vddl delayed", "line3")),
+    ("line3",   ("XMND3",      0.42, 3,    "vss/line3 mid3", "line2"), ("XMPD3",      0.42, 6,    "vddl line3",   "line2")),
+    ("line2",   ("XMND2",      0.42, 3,    "vss/line2 mid2", "line1"), ("XMPD2",      0.42, 6,    "vddl line2",   "line1")),
+    ("dummy",   (None,         0.42, 0.15, "vss vss",      "vss"),     (None,         0.42, 0.15, "vddl vddl",    "vddl")),
 ]
 
 # level shifter, latch pair in the middle and its buffers mirrored outside
 STAGES_5 = [
-    ("dummy",     0.5,  1.5,  "vss vss",               "vss",         2.0,  "vdd vdd",               "vdd",         {}),
-    ("outb",      0.5,  1.5,  "vss outb vss outb vss", "mid " * 4,    3.5,  "vdd outb vdd outb vdd", "mid " * 4,    {"mid": 4}),
-    ("mid",       0.5,  1.0,  "mid vss",               "latchb",      2.0,  "mid vdd",               "latchb",      {"latchb": 1}),
-    ("latchb",    0.5,  2.0,  "vss latchb vss",        "phase phase", 0.42, "vdd latchb",            "latch",       {"phase": 2, "latch": 0}),
-    ("latch",     0.5,  2.0,  "vss latch vss",         "inb inb",     0.42, ". latch vdd",           "latchb",      {"inb": 0, "latchb": 2}),
-    ("midb",      0.5,  1.0,  "vss midb",              "latch",       2.0,  "vdd midb",              "latch",       {"latch": 0}),
-    ("out",       0.5,  1.5,  "vss out vss out vss",   "midb " * 4,   3.5,  "vdd out vdd out vdd",   "midb " * 4,   {"midb": 0}),
-    ("dummy",     0.5,  1.5,  "vss vss",               "vss",         2.0,  "vdd vdd",               "vdd",         {}),
+    ("dummy",   (None,         1.5,  0.5,  "vss vss",      "vss"),     (None,         2.0,  0.5,  "vdd vdd",      "vdd")),
+    ("outb",    ("XMC2N",      1.5,  0.5,  "vss outb vss", "mid mid"), ("XMC2P",      3.5,  0.5,  "vdd outb vdd", "mid mid")),
+    ("mid",     ("XMC1N",      0.5,  0.5,  "vss mid",      "latchb"),  ("XMC1P",      1.0,  0.5,  "vdd mid",      "latchb")),
+    ("latchb",  ("XMN1",       2.0,  0.5,  "vss latchb",   "phase"),   ("XMP1",       0.42, 1.0,  "vdd latchb",   "latch")),
+    ("latch",   ("XMN2",       2.0,  0.5,  "vss latch",    "inb"),     ("XMP2",       0.42, 1.0,  "vdd latch",    "latchb")),
+    ("midb",    ("XMB1N",      0.5,  0.5,  "vss midb",     "latch"),   ("XMB1P",      1.0,  0.5,  "vdd midb",     "latch")),
+    ("out",     ("XMB2N",      1.5,  0.5,  "vss out vss",  "midb midb"), ("XMB2P",    3.5,  0.5,  "vdd out vdd",  "midb midb")),
+    ("dummy",   (None,         1.5,  0.5,  "vss vss",      "vss"),     (None,         2.0,  0.5,  "vdd vdd",      "vdd")),
 ]
 
-GAP_18 = 0.5
-GAP_5 = 0.6
-START_5 = -12.59          # shifter input gates sit just right of the two met2 drops
-VSS_TOP = -7.05           # p-tap between the 1.8 V and 5 V n rows
-VDD_TOP = -17.85          # n-tap below the 5 V p row
-NWELL_18 = -3.75
-NWELL_5 = (-13.47, -18.59)
-HVI_TOP = -7.75
+RAILS = ("vss", "vddl", "vdd")
+PITCH = 0.55              # track pitch in a routing band
+MARGIN = 0.45             # tallest diffusion to the nearest track
+RAIL_P = 0.90             # centre rail to the p row
+SPACE = 0.75              # least gap between two nets' pins on one track
+LINK_PITCH = 0.6          # a net's two met2 links across a section's centre
+LINK_SPACE = 2.0          # to the links of other nets, which would couple unevenly
+HVTP_ENCLOSURE = 0.18     # hvtp.3, over the p diffusion on every side
+
+
+class Section:
+    def __init__(self, stages, gap, rail_n, block, hvt=False):
+        self.rail_n = rail_n
+        self.hvt = hvt
+        self.islands = []
+        x = 0.0
+        for stage, nspec, pspec in stages:
+            for slot in ((None,) if stage == "dummy" else (0, 1)):
+                x = self.add(stage, slot, nspec, pspec, x, block) + gap
+        self.width = x - gap
+        self.maxw = {kind: max(i["w"] for i in self.islands if i["kind"] == kind) for kind in "np"}
+
+    def add(self, stage, slot, nspec, pspec, x, block):
+        count = len(nspec[4].split())
+        offsets = [max(0.14 + spec[2] / 2, 0.38) for spec in (nspec, pspec)]
+        if count > 1 or abs(offsets[0] - offsets[1]) < 0.5:
+            offsets = [max(offsets)] * 2
+        width = max(2 * offset * count + 0.3 for offset in offsets)
+        centre = x + width / 2
+        for kind, spec, offset in zip("np", (nspec, pspec), offsets):
+            devices, w, l, columns, gates = spec
+            gates = gates.split()
+            devices = (devices.split() * count)[:count] if devices else [None] * count
+            self.islands.append({
+                "stage": stage, "kind": kind, "slot": slot, "w": w, "l": l, "block": block(stage),
+                "hvt": self.hvt and kind == "p" and l < 1,
+                "columns": [(centre + (k - count / 2) * 2 * offset, net) for k, net in enumerate(columns.split())],
+                "gates": [(centre + (k - (count - 1) / 2) * 2 * offset, net, device)
+                          for k, (net, device) in enumerate(zip(gates, devices))],
+                "left": centre - offset * count - 0.15, "right": centre + offset * count + 0.15,
+            })
+        return x + width
+
+    def shift(self, dx):
+        dx = round(dx / 0.01) * 0.01
+        for island in self.islands:
+            island["columns"] = [(x + dx, net) for x, net in island["columns"]]
+            island["gates"] = [(x + dx, net, device) for x, net, device in island["gates"]]
+            island["left"] += dx
+            island["right"] += dx
+        self.left, self.right = self.islands[0]["left"], self.islands[-1]["right"]
+
+    # pins of every net by (net, slot), from both halves
+    def pins(self):
+        pins = {}
+        for island in self.islands:
+            slot = island["slot"]
+            for x, net in island["columns"]:
+                for variant in set(net.split("/")):
+                    if variant not in RAILS and variant != "-":
+                        pins.setdefault(key(variant, slot), []).append(x)
+            for x, net, _ in island["gates"]:
+                if net not in RAILS:
+                    pins.setdefault(key(net, slot), []).append(x)
+        return pins
+
+    # tracks: greedy, but a p gate that shares its gate column with an n gate
+    # of another net must sit nearer the p row
+    def route(self, spans):
+        above, below = set(), {}
+        for n_island, p_island in zip(self.islands[0::2], self.islands[1::2]):
+            for (_, n_net, _), (_, p_net, _) in zip(n_island["gates"], p_island["gates"]):
+                if n_net != p_net and n_net not in RAILS:
+                    above.add(key(p_net, p_island["slot"]))
+                    below[key(n_net, n_island["slot"])] = key(p_net, p_island["slot"])
+        order = sorted(spans, key=lambda k: (k not in above, k in below, spans[k][0]))
+        tracks, self.track = [], {}
+        for net in order:
+            lowest = self.track[below[net]] + 1 if net in below else 0
+            x1, x2 = spans[net]
+            index = lowest
+            while index < len(tracks) and any(x1 < b + SPACE and a < x2 + SPACE for a, b in tracks[index]):
+                index += 1
+            if index == len(tracks):
+                tracks.append([])
+            tracks[index].append((x1, x2))
+            self.track[net] = index
+        self.spans = spans
+
+        # rows and band, in the lower half, centre rail at 0
+        self.p_far = -RAIL_P
+        near = self.p_far - self.maxw["p"]
+        self.y = {net: near - MARGIN - PITCH * index for net, index in self.track.items()}
+        self.n_far = near - 2 * MARGIN - PITCH * (len(tracks) - 1) - self.maxw["n"]
+        self.vss = self.n_far - self.rail_n
+        self.band = (near - MARGIN + 0.205, near - MARGIN - PITCH * (len(tracks) - 1) - 0.205)
+
+
+def key(net, slot):
+    return ("delayed", 1 - slot) if net == "fb" else (net, slot)
+
+
+def nop_or_ls(stage):
+    return "ls" if stage == "input" else "nop"
 
 
 # ----------------------------------------------------------------------------
-# Stages
+# One half of a section
 # ----------------------------------------------------------------------------
 
-def island(x, row, w, l, nets, gates, pads, pins, band):
-    edge, aligned, facing = ROWS[row]
-    offset = nets.index(next(net for net in nets if net != "."))
-    nets = nets[offset:]
-    x += offset * (l + 0.28)
-    y = edge if aligned == "bottom" else edge - w
-    near, far = (y + w, y) if facing == "up" else (y, y + w)
-    columns, gate_xs, right = mos(x, y, w, l, len(gates), [k for k, n in enumerate(nets) if n != "-"])
-    step = 1 if facing == "up" else -1
-    dummy_pad = far - 0.33 * step
+def island(section, item, upper, channels):
+    kind, w, l = item["kind"], item["w"], item["l"]
+    y = section.n_far + section.maxw["n"] - w if kind == "n" else section.p_far - section.maxw["p"]
+    near, far = (y + w, y) if kind == "n" else (y, y + w)
+    rail = section.vss if kind == "n" else 0.0
+    slot = item["slot"]
+    box("diff", item["left"], y, item["right"], y + w)
 
-    # contacts to the rails and tracks
-    for column, net in zip(columns, nets):
+    for x, net in item["columns"]:
+        net = net.split("/")[-1 if upper else 0]
         if net == "-":
             continue
-        target = RAIL[net] if net in RAIL else TRACKS[band][net]
-        box("li", column - 0.085, y + w / 2, column + 0.085, target + 0.085 * (1 if target > y else -1))
-        if net not in RAIL:
-            mcon(column, target)
-            pins.setdefault(net, []).append(column)
+        rows = cuts(y, y + w, 0.06)
+        for row in rows:
+            square("licon", x, row, 0.17)
+        box("li", x - 0.085, min(rows) - 0.165, x + 0.085, max(rows) + 0.165)
+        target = rail if net in RAILS else section.y[key(net, slot)]
+        box("li", x - 0.085, y + w / 2, x + 0.085, target + (0.085 if target > y else -0.085))
+        if net not in RAILS:
+            mcon(x, target)
 
-    # gates, dummies tied to their rail
-    for net in dict.fromkeys(gates):
-        xs = [g for g, n in zip(gate_xs, gates) if n == net]
-        if net in RAIL:
-            box("poly", min(xs) - l / 2, far, max(xs) + l / 2, dummy_pad)
-            gate_contact(xs[0], dummy_pad)
-            box("li", columns[0], dummy_pad - 0.165, columns[-1], dummy_pad + 0.165)
-            square("npc", xs[0], dummy_pad, 0.41)
+    stem = min(l, 0.5)
+    for x, net, device in item["gates"]:
+        box("poly", x - l / 2, y - 0.13, x + l / 2, y + w + 0.13)
+        if net in RAILS:
+            pad = far + (0.33 if kind == "p" else -0.33)
+            box("poly", x - l / 2, far, x + l / 2, pad)
+            gate_contact(x, pad)
+            box("li", item["columns"][0][0], pad - 0.165, item["columns"][-1][0], pad + 0.165)
+            square("npc", x, pad, 0.41)
             continue
-        target = TRACKS[band][net]
-        pad = columns[pads[net] - offset]
-
-        # A long gate leaves its diffusion by a 0.5 stem at the pad's side, to
-        # keep field poly off the delay line's nodes.
-        stem = min(l, 0.5)
-        stems = [g + (l - stem) / 2 * (1 if pad > g else -1) for g in xs]
-        for x_stem in stems:
-            box("poly", x_stem - stem / 2, near, x_stem + stem / 2, target)
-        box("poly", min(stems + [pad]) - stem / 2, target - 0.165, max(stems + [pad]) + stem / 2, target + 0.165)
-        gate_contact(pad, target)
-        mcon(pad, target)
-        pins.setdefault(net, []).append(pad)
-    return columns, right
+        target = section.y[key(net, slot)]
+        box("poly", x - stem / 2, near, x + stem / 2, target)
+        gate_contact(x, target, max(0.27, stem))
+        mcon(x, target)
+        label(f"{item['block']}.{device}_{channels[slot]}", x, y + w / 2, "device")
 
 
-def stage_row(x, stages, gap, rows, band, pins):
-    placed = {}
-    for name, l, nw, ncols, ngates, pw, pcols, pgates, pads in stages:
-        placed[name], right = island(x, rows[0], nw, l, ncols.split(), ngates.split(), pads, pins, band)
-        island(x, rows[1], pw, l, pcols.split(), pgates.split(), pads, pins, band)
-        x = right + gap
-    return placed, x - gap
+def half(section, centre, upper):
+    canvas.place = db.DCplxTrans(1, 0, upper, 0, centre)
+    channels = ("b", "a") if upper else ("a", "b")
+    for item in section.islands:
+        island(section, item, upper, channels)
+    for net, (x1, x2) in section.spans.items():
+        y = section.y[net]
+        box("met1", x1 - 0.145, y - 0.145, x2 + 0.145, y + 0.145)
 
+    # implants and the gate-contact band
+    left, right = section.left, section.right
+    box("psdm", left - 0.125, section.p_far + 0.125, right + 0.125, section.p_far - section.maxw["p"] - 0.125)
+    box("nsdm", left - 0.125, section.n_far - 0.125, right + 0.125, section.n_far + section.maxw["n"] + 0.125)
+    box("npc", left, section.band[0], right, section.band[1])
 
-def route(tracks, pins, extra=()):
-    for net, x in extra:
-        pins.setdefault(net, []).append(x)
-    for net, xs in pins.items():
-        y = tracks[net]
-        box("met1", min(xs) - 0.145, y - 0.145, max(xs) + 0.145, y + 0.145)
+    # High-threshold implant over each run of short PMOS. The L = 6 delay PMOS
+    # stay at standard threshold and keep the hvtp.4 spacing to these runs.
+    bottom = section.p_far - section.maxw["p"] - HVTP_ENCLOSURE
+    runs = []
+    for item in (i for i in section.islands if i["kind"] == "p"):
+        if not item["hvt"]:
+            runs.append(None)
+        elif runs and runs[-1]:
+            runs[-1][1] = item["right"]
+        else:
+            runs.append([item["left"], item["right"]])
+    for x1, x2 in filter(None, runs):
+        box("hvtp", x1 - HVTP_ENCLOSURE, bottom, x2 + HVTP_ENCLOSURE, section.p_far + HVTP_ENCLOSURE)
+    canvas.place = db.DCplxTrans()
 
 
 # ----------------------------------------------------------------------------
-# Channel
+# Core
 # ----------------------------------------------------------------------------
-
-def channel(suffix):
-    width = sum(span(stage[1], len(stage[4].split())) + GAP_18 for stage in STAGES_18) - GAP_18
-    left = -width / 2
-    pins18, pins5 = {}, {}
-    cols18, right = stage_row(left, STAGES_18, GAP_18, ("n18", "p18"), "18", pins18)
-    _, right5 = stage_row(START_5, STAGES_5, GAP_5, ("n5", "p5"), "5", pins5)
-    edge = right + 1.5
-
-    # met2 drops to the shifter, and delayed across the centre to the other fb
-    x_phase = (cols18["input"][1] + cols18["line1"][0]) / 2
-    x_inb = cols18["input"][0]
-    x_cross = cols18["delayed"][1] + 0.4
-    drops = [(x_phase, TRACKS["18"]["phase"], TRACKS["5"]["phase"]),
-             (x_inb, TRACKS["18"]["inb"], TRACKS["5"]["inb"]),
-             (x_cross, TRACKS["18"]["delayed"], -TRACKS["18"]["fb"])]
-    for x, y1, y2 in drops:
-        via(x, y1)
-        via(x, y2)
-        box("met2", x - 0.16, y1, x + 0.16, y2)
-    via(-x_cross, TRACKS["18"]["fb"])
-
-    route(TRACKS["18"], pins18, [("phase", x_phase), ("inb", x_inb), ("delayed", x_cross),
-                                 ("fb", -x_cross), ("req", -edge)])
-    route(TRACKS["5"], pins5, [("phase", x_phase), ("inb", x_inb), ("out", edge)])
-
-    # rails, taps and straps to the other channel's rails
-    tap(left, -0.205, right, 0.205, "n")
-    tap(left, VSS_TOP - 0.41, right, VSS_TOP, "p")
-    tap(left, VDD_TOP - 0.41, right, VDD_TOP, "n")
-    for net, reach, strap in (("vddl", 0.3, None), ("vss", 0.85, 0.6), ("vdd", 1.55, 1.3)):
-        y = RAIL[net]
-        box("met1", left - reach, y - 0.3, right + reach, y + 0.3)
-        for k in range(int(right / 0.68) + 1):
-            mcon(k * 0.68, y)
-            mcon(-k * 0.68, y)
-        if strap:
-            via(left - strap, y)
-            via(left - strap, -y)
-            box("met2", left - strap - 0.16, y, left - strap + 0.16, -y)
-
-    # wells, implants and the thick-oxide marker
-    box("nwell", left - 0.4, NWELL_18, right + 0.4, 0)
-    box("nwell", left - 0.4, NWELL_5[0], right + 0.4, NWELL_5[1])
-    box("hvi", left - 0.5, HVI_TOP, right + 0.5, NWELL_5[1])
-    rows = (("n18", "nsdm", STAGES_18, 2, left, right), ("p18", "psdm", STAGES_18, 5, left, right),
-            ("n5", "nsdm", STAGES_5, 2, START_5, right5), ("p5", "psdm", STAGES_5, 5, START_5, right5))
-    for row, implant, stages, column, x1, x2 in rows:
-        y1, aligned, _ = ROWS[row]
-        y2 = y1 + max(stage[column] for stage in stages) * (1 if aligned == "bottom" else -1)
-        box(implant, x1 - 0.125, min(y1, y2) - 0.125, x2 + 0.125, max(y1, y2) + 0.125)
-    band = lambda ys: box("npc", left, min(ys) - 0.205, right, max(ys) + 0.205)
-    band(TRACKS["18"].values())
-    band(TRACKS["5"].values())
-
-    # ports and probe points
-    label("req_" + suffix, -edge, TRACKS["18"]["req"])
-    label("phase_" + suffix, edge, TRACKS["5"]["out"])
-    label("delayed_" + suffix, x_cross, TRACKS["18"]["delayed"])
-    label("phase18_" + suffix, x_phase, TRACKS["18"]["phase"])
-    if suffix == "a":
-        label("vddl", 0, RAIL["vddl"])
-        label("vss", 0, RAIL["vss"])
-        label("vdd", 0, RAIL["vdd"])
-
 
 def draw(name="core"):
-    global place
-    new_cell(name)
-    for suffix, turn in (("a", 0), ("b", 180)):
-        place = db.DCplxTrans(1, turn, False, 0, 0)
-        channel(suffix)
-    place = db.DCplxTrans()
+    cell = canvas.new_cell(name)
+    delay = Section(STAGES_DELAY, 0.5, 0.905, nop_or_ls, hvt=True)
+    low = Section(STAGES_18, 0.5, 0.905, nop_or_ls, hvt=True)
+    high = Section(STAGES_5, 0.6, 1.045, lambda stage: "ls")
+    sections = (delay, low, high)
+
+    for section in sections:
+        section.shift(-section.width / 2)
+    edge = (min(s.left for s in sections) - 0.6, max(s.right for s in sections) + 0.6)
+
+    # Links: each net of channel a runs from the lower half's first slot to the
+    # upper half's second slot, and b the other way, on met2 of equal length.
+    # A net's two links are placed side by side and away from other links, so
+    # that both see the same neighbours, and channel a takes the left link of
+    # every other net, so that what the two links still cross differently
+    # averages out between the channels.
+    pins = {section: section.pins() for section in sections}
+    for (net, slot), xs in pins[low].items():
+        if net == "req":
+            xs.append(low.left - 0.6)
+    for (net, slot), xs in pins[high].items():
+        if net == "out":
+            xs.append(high.right + 0.6)
+    nets = sorted({net for section in pins for net, _ in pins[section]})
+    straps = (edge[0] - 1.2, edge[0] - 0.6, edge[1] + 0.6, edge[1] + 1.2)
+    links, used = {}, [(x, sections) for x in straps]
+    for index, net in enumerate(nets):
+        where = [s for s in sections if (net, 0) in pins[s]]
+        ranges = [(min(pins[s][net, slot]), max(pins[s][net, slot])) for s in where for slot in (0, 1)]
+        middle = (max(r[0] for r in ranges) + min(r[1] for r in ranges)) / 2
+        for step in range(800):
+            x = round(round(middle / 0.01) * 0.01 + (step + 1) // 2 * 0.05 * (1 if step % 2 else -1), 3)
+            if all(abs(x + dx - u) >= LINK_SPACE for u, others in used if set(others) & set(where) for dx in (0, LINK_PITCH)):
+                break
+        for channel, dx in zip("ab" if index % 2 else "ba", (0, LINK_PITCH)):
+            used.append((x + dx, where))
+            links[net, channel] = (x + dx, where)
+            for s in where:
+                for slot in (0, 1):
+                    pins[s][net, slot].append(x + dx)
+    for section in sections:
+        section.route({net: (min(xs), max(xs)) for net, xs in pins[section].items()})
+
+    # sections stacked on their shared vss rails
+    centres = {delay: 0.0}
+    centres[low] = -delay.vss - low.vss
+    centres[high] = centres[low] - low.vss - high.vss
+    for section in sections:
+        for upper in (False, True):
+            half(section, centres[section], upper)
+
+    # A link reaches as far into the upper half of a section as into the lower
+    # half, so that it crosses the same shapes twice, once as a's and once as
+    # b's. One that joins two sections spans both whole.
+    for (net, channel), (x, where) in links.items():
+        first, second = ((net, 0), (net, 1)) if channel == "a" else ((net, 1), (net, 0))
+        for s in where:
+            via(x, centres[s] + s.y[first])
+            via(x, centres[s] - s.y[second])
+        if len(where) == 1:
+            depth = max(-where[0].y[net, slot] for slot in (0, 1)) + 0.16
+        else:
+            depth = -where[0].vss
+        bottom, top = centres[where[0]] - depth, centres[where[-1]] + depth if len(where) == 1 else centres[where[-1]] - where[-1].vss
+        box("met2", x - 0.16, bottom, x + 0.16, top)
+
+    # rails, taps, straps and wells
+    vss = [delay.vss] + [centres[s] - s.vss for s in sections]
+    vddl = [centres[delay], centres[low]]
+    for y in vss:
+        tap(edge[0], y, edge[1], "p")
+    for section in sections:
+        tap(section.left, centres[section], section.right, "n")
+    rails = [(y, edge[0], edge[1], edge[0] - 0.9, edge[1] + 0.9) for y in vss]
+    rails += [(centres[s], s.left, s.right, edge[0] - 1.5, edge[1] + 1.5) for s in (delay, low)]
+    rails += [(centres[high], high.left, high.right, high.left - 0.3, high.right + 0.3)]
+    for y, x1, x2, metal1, metal2 in rails:
+        box("met1", metal1, y - 0.3, metal2, y + 0.3)
+        count = int((x2 - x1 - 0.6) / 0.68) + 1
+        for k in range(count):
+            mcon((x1 + x2) / 2 + 0.68 * (k - (count - 1) / 2), y)
+    for x, ys in zip(straps, (vddl, vss, vss, vddl)):
+        for y in ys:
+            via(x, y)
+        box("met2", x - 0.16, min(ys), x + 0.16, max(ys))
+    for section in sections:
+        reach = RAIL_P + section.maxw["p"] + 0.4
+        box("nwell", section.left - 0.4, centres[section] - reach, section.right + 0.4, centres[section] + reach)
+    box("hvi", high.left - 0.5, centres[high] + high.vss + 0.495, high.right + 0.5, centres[high] - high.vss - 0.495)
+
+    # ports and probe points, on the lower halves' tracks
+    for slot, channel in enumerate("ab"):
+        label("req_" + channel, low.left - 0.6, centres[low] + low.y["req", slot])
+        label("phase_" + channel, high.right + 0.6, centres[high] + high.y["out", slot])
+        label("phase18_" + channel, low.spans["phase", slot][0], centres[low] + low.y["phase", slot])
+        label("delayed_" + channel, low.spans["delayed", slot][1], centres[low] + low.y["delayed", slot])
+    label("vddl", 0, centres[low])
+    label("vss", 0, centres[low] + low.vss)
+    label("vdd", high.left, centres[high])
     return cell
-
-
-def picture(gds, png):
-    import klayout.lay as lay
-
-    view = lay.LayoutView()
-    view.load_layout(gds, True)
-    hidden = [LAYERS[name] for name in ("licon", "mcon", "nsdm", "psdm", "npc", "hvi")]
-    node = view.begin_layers()
-    while not node.at_end():
-        if (node.current().source_layer, node.current().source_datatype) in hidden:
-            node.current().visible = False
-        node.next()
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 640, 820)
 
 
 if __name__ == "__main__":
     gds = sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds"
     draw()
-    layout.write(gds)
+    canvas.layout.write(gds)
     if len(sys.argv) > 2:
-        picture(gds, sys.argv[2])
+        canvas.picture(gds, sys.argv[2], ("licon", "mcon", "nsdm", "psdm", "npc", "hvi", "device"))

@@ -5,7 +5,7 @@
 import os
 import sys
 
-from .figures import BENCHES
+from .figures import BENCHES, SCALES
 from .waves import MeasureError, load
 
 
@@ -25,7 +25,7 @@ def main(argv):
 
     measure, needed = BENCHES[bench]
     try:
-        figures = measure(load(path, needed))
+        figures = measure(load(path, needed, SCALES.get(bench, "time")))
     except MeasureError as error:
         print(f"meas {bench}: {error}", file=sys.stderr)
         return 1

@@ -7,6 +7,8 @@ import numpy as np
 from .waves import MeasureError, at, crossings, extreme_between, mean_between, nearest
 
 NS = 1e9
+PS = 1e12
+UA = 1e6
 
 
 def supply_level(cols):
@@ -38,7 +40,6 @@ def burst(cols):
         "cycles": len(cycles),
         "out_low_v": float(min(outp.min(), outn.min())),
         "out_above_v": max(0.0, float(max(outp.max(), outn.max()) - vdd)),
-        "diode_peak_ua": float(cols["idiode"].max() * 1e6),
     }
 
 
@@ -112,6 +113,40 @@ def nonoverlap(cols):
     return min(gaps)
 
 
+def diagonal_leads(p_on, n_on, window):
+    """NMOS less PMOS turn-on time at each PMOS turn-on with an NMOS turn-on
+    within window of it; positive where the PMOS turns on first."""
+    leads = []
+    for t_p in p_on:
+        if len(n_on):
+            t_n = nearest(n_on, t_p)
+            if abs(t_n - t_p) <= window:
+                leads.append(t_n - t_p)
+    return leads
+
+
+def diagonals(cols, vdd, threshold=1.0, window=50e-9):
+    """Mean lead of each diagonal's PMOS over its NMOS, and the larger of the two.
+
+    A device turns on where its gate is threshold from its off rail. The window
+    is far longer than any lead and far shorter than half a clock, so the first
+    edge of a burst, whose NMOS is already on, and the brake's NMOS turn-ons
+    find no partner.
+    """
+    time, figures, means = cols["time"], {}, []
+    for p_leg, n_leg in (("a", "b"), ("b", "a")):
+        p_on = crossings(time, cols[f"gp{p_leg}"], vdd - threshold, "fall")
+        n_on = crossings(time, cols[f"gn{n_leg}"], threshold, "rise")
+        leads = diagonal_leads(p_on, n_on, window)
+        if not leads:
+            raise MeasureError(f"gp{p_leg} and gn{n_leg} never turned on together")
+        means.append(float(np.mean(leads)))
+        figures[f"diag_{p_leg}_lead_ps"] = means[-1] * PS
+        figures[f"diag_{p_leg}_edges"] = len(leads)
+    figures["diag_lead_ps"] = max(means, key=abs) * PS
+    return figures
+
+
 def deadtime(cols):
     vdd = supply_level(cols)
     figures, every = {"nonoverlap_ns": nonoverlap(cols) * NS}, []
@@ -124,6 +159,7 @@ def deadtime(cols):
         every += up + down
     figures["dead_min_ns"] = min(every) * NS
     figures["gaps"] = len(every)
+    figures.update(diagonals(cols, vdd))
     return figures
 
 
@@ -174,7 +210,37 @@ def drive(cols, cycle=10, first_supply_cycle=6):
 
 def pdcurrent(cols, start=15e-6, stop=20e-6):
     current = cols["ivdd"]
-    return {"ivdd_ua": mean_between(cols["time"], current, start, stop) * 1e6}
+    return {"ivdd_ua": mean_between(cols["time"], current, start, stop) * UA}
+
+
+def pdtotal(cols, start=15e-6, stop=20e-6):
+    ivdd = mean_between(cols["time"], cols["ivdd"], start, stop)
+    ivddl = mean_between(cols["time"], cols["ivddl"], start, stop)
+    return {"itotal_ua": (ivdd + ivddl) * UA, "ivdd_ua": ivdd * UA, "ivddl_ua": ivddl * UA}
+
+
+# ----------------------------------------------------------------------------
+# Junction current at the out pin of one leg
+# ----------------------------------------------------------------------------
+
+def junction(cols):
+    """Current into the pin at two levels below ground, one above, and one above vdd."""
+    vout, current = cols["vout"], cols["iout"]
+    vdd = supply_level(cols)
+    if np.any(np.diff(vout) <= 0):
+        raise MeasureError("the pin voltage does not rise along the sweep")
+    levels = {
+        "ijunc_low_ua":       -0.3,
+        "ijunc_low_200mv_ua": -0.2,
+        "ijunc_200mv_ua":     0.2,
+        "ijunc_high_ua":      vdd + 0.3,
+    }
+    figures = {}
+    for name, level in levels.items():
+        if not vout[0] <= level <= vout[-1]:
+            raise MeasureError(f"{level:g} V lies outside the sweep, {vout[0]:g} to {vout[-1]:g} V")
+        figures[name] = float(np.interp(level, vout, current)) * UA
+    return figures
 
 
 # ----------------------------------------------------------------------------
@@ -198,11 +264,16 @@ def ramp(cols):
 
 
 BENCHES = {
-    "burst": (burst, ["outp", "outn", "vdd", "idiode"]),
-    "pdpeak": (burst, ["outp", "outn", "vdd", "idiode"]),
+    "burst": (burst, ["outp", "outn", "vdd"]),
+    "pdpeak": (burst, ["outp", "outn", "vdd"]),
     "skew": (skew, ["outp", "outn", "vdd"]),
     "deadtime": (deadtime, ["gpa", "gna", "gpb", "gnb", "phase_a", "phase_b", "vdd", "vddl"]),
     "drive": (drive, ["outp", "outn", "vdd", "ivdd"]),
     "pdcurrent": (pdcurrent, ["ivdd"]),
+    "pdtotal": (pdtotal, ["ivdd", "ivddl"]),
     "ramp": (ramp, ["vdd", "ivdd", "gpa", "gna", "gpb", "gnb"]),
+    "junction": (junction, ["vout", "iout", "vdd"]),
 }
+
+# first column of each record that is not a transient
+SCALES = {"junction": "v-sweep"}

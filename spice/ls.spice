@@ -5,16 +5,16 @@
 .subckt ls in out outb vddl vdd vss
 
 * input inverter
-XMNI inb in  vss  vss  sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one 4/0.5 thick-oxide gate in under 0.3 ns
-XMPI inb in  vddl vddl sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for equal edges
+XMNI inb in  vss  vss  sky130_fd_pr__nfet_01v8     w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one 4/0.5 thick-oxide gate in under 0.3 ns
+XMPI inb in  vddl vddl sky130_fd_pr__pfet_01v8_hvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for equal edges; high Vt for power-down leakage
 
 * pull-downs
 XMN1 latchb in  vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 8, over 9 times the PMOS, flips at 1.62 V gate against 5.5 V
 XMN2 latch  inb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of XMN1
 
 * cross-coupled loads
-XMP1 latchb latch  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrowest device, W/L 0.84, so the pull-down wins
-XMP2 latch  latchb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror of XMP1
+XMP1 latchb latch  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1.0 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ W/L 0.84, so the pull-down wins; twice L, so each half is the narrowest device
+XMP2 latch  latchb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1.0 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ mirror of XMP1
 
 * output buffers
 * The weak latch PMOS gives a slow rising edge, and the two predriver gates on

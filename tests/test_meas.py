@@ -4,14 +4,16 @@
 
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from meas.figures import burst, deadtime, drive, pdcurrent, ramp, skew
+from meas.figures import burst, deadtime, diagonals, drive, junction, pdcurrent, pdtotal, ramp, skew
 from meas.waves import MeasureError, crossings, load
 
 VDD = 5.0
+CASES = Path(__file__).parent / "cases"
 
 
 def write_record(path, columns):
@@ -38,6 +40,13 @@ def trapezoid(time, edges, low, high, ramp_s):
 
 def grid(stop, step=0.5e-9):
     return np.arange(0, stop, step)
+
+
+def run_meas(bench, path):
+    result = subprocess.run([sys.executable, "-m", "meas", bench, str(path)],
+                            capture_output=True, text=True)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    return result, {name: float(value) for name, value in figures.items()}
 
 
 # ----------------------------------------------------------------------------
@@ -134,7 +143,9 @@ def test_skew_needs_a_second_cycle():
 # ----------------------------------------------------------------------------
 
 def gate_record(gap_a_down, gap_a_up, gap_b_down, gap_b_up, edge=1e-9):
-    """Each leg: P turns off at 100 ns, N on after gap_down; N off at 600 ns, P on after gap_up.
+    """Leg A: P turns off at 100 ns, N on after gap_down; N off at 600 ns, P on after gap_up.
+    Leg B the other way round: N off at 100 ns, P on after gap_up; P off at 600 ns, N on
+    after gap_down, so gpa and gnb turn on together, and gpb and gna.
 
     A gap is from the off-going gate at 90 % toward off to the on-coming one at 10 % toward on.
     """
@@ -142,13 +153,17 @@ def gate_record(gap_a_down, gap_a_up, gap_b_down, gap_b_up, edge=1e-9):
     record = {"time": time, "vdd": np.full_like(time, VDD), "vddl": np.full_like(time, 1.8),
               "phase_a": trapezoid(time, [300e-9], 0, 1.8, 1e-9),
               "phase_b": trapezoid(time, [100e-9], 1.8, 0, 1e-9)}
-    for leg, down, up in (("a", gap_a_down, gap_a_up), ("b", gap_b_down, gap_b_up)):
-        p_off, n_off = 100e-9, 600e-9
-        # gp rising reaches 90 % at start + 0.9 edge; gn rising reaches 10 % at start + 0.1 edge
-        n_on = p_off + 0.9 * edge + down - 0.1 * edge
-        p_on = n_off + 0.9 * edge + up - 0.1 * edge
-        record[f"gp{leg}"] = trapezoid(time, [p_off, p_on], 0, VDD, edge)
-        record[f"gn{leg}"] = trapezoid(time, [n_on, n_off], 0, VDD, edge)
+    # an off-going gate is 90 % toward off at start + 0.9 edge, an on-coming one
+    # 10 % toward on at start + 0.1 edge
+    lag = 0.9 * edge - 0.1 * edge
+    n_on_a = 100e-9 + lag + gap_a_down
+    p_on_a = 600e-9 + lag + gap_a_up
+    p_on_b = 100e-9 + lag + gap_b_up
+    n_on_b = 600e-9 + lag + gap_b_down
+    record["gpa"] = trapezoid(time, [100e-9, p_on_a], 0, VDD, edge)
+    record["gna"] = trapezoid(time, [n_on_a, 600e-9], 0, VDD, edge)
+    record["gpb"] = trapezoid(time, [p_on_b, 600e-9], VDD, 0, edge)
+    record["gnb"] = trapezoid(time, [100e-9, n_on_b], VDD, 0, edge)
     return record
 
 
@@ -182,6 +197,76 @@ def test_nonoverlap_picks_least_handover(first_gap, second_gap):
 def test_dead_time_overlap_is_negative():
     figures = deadtime(gate_record(-2e-9, 5e-9, 5e-9, 5e-9))
     assert figures["dead_min_ns"] == pytest.approx(-2.0, abs=0.02)
+
+
+# ----------------------------------------------------------------------------
+# Diagonal turn-on match
+# ----------------------------------------------------------------------------
+
+P_RAMP, N_RAMP = 2e-9, 6e-9
+
+
+def bridge_record(leads_a, leads_b, vdd=VDD):
+    """A burst from the brake: the first edge turns gpa on with gnb already on, then
+    diagonal B, A, B turn on at 0.61, 1.11 and 1.61 us with the given leads (NMOS less
+    PMOS time, each gate 1 V from its off rail), and the brake turns gnb on at 2.6 us.
+
+    The PMOS gates ramp over 2 ns and the NMOS gates over 6 ns, so a device that turns
+    on at half its swing would lead by 1.2 ns more.
+    """
+    time = grid(3e-6, 0.05e-9)
+    # a gate ramp covers its first volt in ramp / vdd
+    p_cross, n_cross = P_RAMP / vdd, N_RAMP / vdd
+    turn_b = [0.61e-6, 1.61e-6]
+    turn_a = [1.11e-6]
+    gp_on = {"a": [0.11e-6] + turn_a, "b": turn_b}
+    gn_on = {"a": [t + p_cross - n_cross + lead for t, lead in zip(turn_b, leads_b)],
+             "b": [t + p_cross - n_cross + lead for t, lead in zip(turn_a, leads_a)] + [2.6e-6]}
+    gp_off = {"a": [0.6e-6, 1.6e-6], "b": [1.1e-6, 2.1e-6]}
+    gn_off = {"a": [0.1e-6, 1.1e-6], "b": [0.6e-6, 1.6e-6]}
+    record = {"time": time, "vdd": np.full_like(time, vdd)}
+    for leg in "ab":
+        # gates start off for the PMOS and on for the NMOS (the brake)
+        gp_edges = sorted(gp_on[leg] + gp_off[leg])
+        gn_edges = sorted(gn_off[leg] + gn_on[leg])
+        record[f"gp{leg}"] = vdd - trapezoid(time, gp_edges, 0, vdd, P_RAMP)
+        record[f"gn{leg}"] = vdd - trapezoid(time, gn_edges, 0, vdd, N_RAMP)
+    return record
+
+
+@pytest.mark.parametrize("leads_a, leads_b, larger", [
+    ([25e-12], [-2e-12, -22e-12], 25.0),
+    ([-12e-12], [30e-12, 20e-12], 25.0),
+    ([12e-12], [-30e-12, -20e-12], -25.0),
+])
+def test_diagonal_lead_takes_the_larger_mean_with_its_sign(leads_a, leads_b, larger):
+    figures = diagonals(bridge_record(leads_a, leads_b), VDD)
+    assert figures["diag_a_lead_ps"] == pytest.approx(np.mean(leads_a) * 1e12, abs=0.5)
+    assert figures["diag_b_lead_ps"] == pytest.approx(np.mean(leads_b) * 1e12, abs=0.5)
+    assert figures["diag_lead_ps"] == pytest.approx(larger, abs=0.5)
+    # the first edge and the brake turn on one device alone
+    assert figures["diag_a_edges"] == 1
+    assert figures["diag_b_edges"] == 2
+
+
+def test_diagonal_lead_follows_the_supply():
+    figures = diagonals(bridge_record([40e-12], [-10e-12, -10e-12], vdd=4.0), 4.0)
+    assert figures["diag_lead_ps"] == pytest.approx(40.0, abs=0.5)
+
+
+def test_diagonal_without_a_partner_fails():
+    record = bridge_record([20e-12], [20e-12, 20e-12])
+    with pytest.raises(MeasureError):
+        diagonals(dict(record, gna=np.zeros_like(record["time"])), VDD)
+    with pytest.raises(MeasureError):
+        diagonals(dict(record, gpa=np.full_like(record["time"], VDD)), VDD)
+
+
+@pytest.mark.parametrize("gaps, lead_ps", [((4e-9, 6e-9, 8e-9, 3e-9), 2000.0),
+                                           ((3e-9, 8e-9, 6e-9, 4e-9), -2000.0)])
+def test_dead_time_prints_the_diagonal_lead(gaps, lead_ps):
+    figures = deadtime(gate_record(*gaps))
+    assert figures["diag_lead_ps"] == pytest.approx(lead_ps, abs=2)
 
 
 # ----------------------------------------------------------------------------
@@ -243,11 +328,9 @@ def test_burst_counts_cycles_over_threshold():
     outn = VDD - outp
     outp[-10:] = -0.25
     outn[-20:-10] = VDD + 0.2
-    idiode = np.where((time > 3e-6) & (time < 3.1e-6), 2.5e-3, 1e-9)
-    record = {"time": time, "outp": outp, "outn": outn, "vdd": np.full_like(time, VDD),
-              "idiode": idiode}
+    record = {"time": time, "outp": outp, "outn": outn, "vdd": np.full_like(time, VDD)}
     figures = burst(record)
-    assert figures["diode_peak_ua"] == pytest.approx(2500.0)
+    assert set(figures) == {"cycles", "out_low_v", "out_above_v"}
     assert figures["cycles"] == 5
     assert figures["out_low_v"] == pytest.approx(-0.25)
     assert figures["out_above_v"] == pytest.approx(0.2)
@@ -263,6 +346,86 @@ def test_power_down_window():
         pdcurrent({"time": time[time < 18e-6], "ivdd": current[time < 18e-6]})
 
 
+def pdtotal_columns():
+    time = grid(20e-6, 10e-9)
+    return {"time": time,
+            "ivdd": np.where(time < 15e-6, 40e-6, 0.3e-6),
+            "ivddl": np.where(time < 15e-6, 90e-6, np.where(time < 17.5e-6, 13e-6, 15e-6))}
+
+
+def test_power_down_total_sums_both_supplies():
+    figures = pdtotal(pdtotal_columns())
+    assert figures["ivdd_ua"] == pytest.approx(0.3, rel=0.01)
+    assert figures["ivddl_ua"] == pytest.approx(14.0, rel=0.01)
+    assert figures["itotal_ua"] == pytest.approx(14.3, rel=0.01)
+
+
+def test_power_down_total_command_needs_both_supplies(tmp_path):
+    columns = pdtotal_columns()
+    path = write_record(tmp_path / "pdtotal.txt", columns)
+    result, figures = run_meas("pdtotal", path)
+    assert result.returncode == 0, result.stderr
+    assert figures["itotal_ua"] == pytest.approx(14.3, rel=0.01)
+    del columns["ivddl"]
+    result, figures = run_meas("pdtotal", write_record(tmp_path / "pdtotal.txt", columns))
+    assert result.returncode != 0
+    assert figures == {}
+    short = {name: column[:1500] for name, column in pdtotal_columns().items()}
+    with pytest.raises(MeasureError):
+        pdtotal(short)
+
+
+# ----------------------------------------------------------------------------
+# Junction current at the out pin
+# ----------------------------------------------------------------------------
+
+def junction_columns(vdd=VDD, stop=None):
+    vout = np.arange(-0.4, (vdd + 0.4 if stop is None else stop) + 0.5e-3, 1e-3)
+    # a straight line reads exactly between points: 2 uA/V less 1 uA
+    return {"v-sweep": vout + 1e-4, "vout": vout, "iout": 2e-6 * vout - 1e-6,
+            "vdd": np.full_like(vout, vdd)}
+
+
+@pytest.mark.parametrize("vdd, high_ua", [(5.0, 9.6), (4.5, 8.6)])
+def test_junction_reads_each_level(vdd, high_ua):
+    figures = junction(junction_columns(vdd))
+    assert figures["ijunc_low_ua"] == pytest.approx(-1.6, abs=1e-6)
+    assert figures["ijunc_low_200mv_ua"] == pytest.approx(-1.4, abs=1e-6)
+    assert figures["ijunc_200mv_ua"] == pytest.approx(-0.6, abs=1e-6)
+    assert figures["ijunc_high_ua"] == pytest.approx(high_ua, abs=1e-6)
+
+
+def test_junction_fails_short_or_folded_sweep():
+    with pytest.raises(MeasureError):
+        junction(junction_columns(stop=VDD + 0.2))
+    folded = junction_columns()
+    folded["vout"] = folded["vout"].copy()
+    folded["vout"][2000] = folded["vout"][1998]
+    with pytest.raises(MeasureError):
+        junction(folded)
+
+
+def test_junction_command_reads_a_sweep_record(tmp_path):
+    result, figures = run_meas("junction", write_record(tmp_path / "junction.txt", junction_columns()))
+    assert result.returncode == 0, result.stderr
+    assert figures["ijunc_high_ua"] == pytest.approx(9.6, abs=1e-5)
+    columns = junction_columns()
+    columns = {"time": columns.pop("v-sweep"), **columns}
+    result, figures = run_meas("junction", write_record(tmp_path / "junction.txt", columns))
+    assert result.returncode != 0
+    assert figures == {}
+
+
+def test_junction_command_reads_ngspice_record():
+    # rows of the tt run of the junction bench near each level, every 20th elsewhere
+    result, figures = run_meas("junction", CASES / "junction_tt.txt")
+    assert result.returncode == 0, result.stderr
+    assert figures["ijunc_low_ua"] == pytest.approx(-0.6245, rel=1e-3)
+    assert figures["ijunc_low_200mv_ua"] == pytest.approx(-0.04531, rel=1e-3)
+    assert figures["ijunc_200mv_ua"] == pytest.approx(-0.0007994, rel=1e-3)
+    assert figures["ijunc_high_ua"] == pytest.approx(0.01028, rel=1e-3)
+
+
 def test_ramp_overlap_and_peak():
     time = grid(1e-6, 0.1e-9)
     record = gate_record(5e-9, 5e-9, -3e-9, 5e-9)
@@ -275,13 +438,12 @@ def test_ramp_overlap_and_peak():
     assert figures["ipeak_ma"] == pytest.approx(120.0)
 
 
-def pdpeak_record(path, low_leg, high_leg, columns=("outp", "outn", "vdd", "idiode")):
+def pdpeak_record(path, low_leg, high_leg, columns=("outp", "outn", "vdd")):
     time = grid(4e-6, 2e-9)
     legs = {"outp": np.full_like(time, 2.5), "outn": np.full_like(time, 2.5)}
     legs[low_leg] = np.where((time > 1e-6) & (time < 1.2e-6), -0.18, legs[low_leg])
     legs[high_leg] = np.where((time > 2e-6) & (time < 2.1e-6), VDD + 0.07, legs[high_leg])
-    record = {"time": time, **legs, "vdd": np.full_like(time, VDD),
-              "idiode": np.full_like(time, 1e-9)}
+    record = {"time": time, **legs, "vdd": np.full_like(time, VDD)}
     return write_record(path, {name: record[name] for name in ("time", *columns)})
 
 
@@ -297,8 +459,8 @@ def test_pdpeak_command_reads_its_record(tmp_path, low_leg, high_leg):
     assert float(figures["cycles"]) == 0
 
 
-def test_pdpeak_command_fails_without_junction_current(tmp_path):
-    path = pdpeak_record(tmp_path / "pdpeak.txt", "outp", "outn", ("outp", "outn", "vdd"))
+def test_pdpeak_command_fails_without_a_leg(tmp_path):
+    path = pdpeak_record(tmp_path / "pdpeak.txt", "outp", "outn", ("outp", "vdd"))
     result = subprocess.run([sys.executable, "-m", "meas", "pdpeak", str(path)],
                             capture_output=True, text=True)
     assert result.returncode != 0

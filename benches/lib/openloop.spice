@@ -32,3 +32,18 @@ Xdut  req_a req_b enable_p enable_n brake bleed sense_a sense_b outp outn vdd vd
 Xload outp outn bvd lm={lm}
 Csa   sense_a 0 2f
 Csb   sense_b 0 2f
+
+* latch state at time zero
+* Left alone, the operating point failed its direct solution in every
+* mismatch sample, and a few converged only by the transient fallback, which
+* can leave a latch between states. The nodes are set from the levels before
+* start (req_a low, req_b high, so leg A low and leg B high), on the core's
+* ports and labelled nets and on the top's own nets, because a drawn block's
+* inner nets may not be probed.
+.nodeset v(xdut.phase_a)=0 v(xdut.phase_b)={vdd}
++ v(xdut.xcore.phase18_a)=0 v(xdut.xcore.phase18_b)={vddl}
++ v(xdut.xcore.delayed_a)=0 v(xdut.xcore.delayed_b)={vddl}
++ v(xdut.en_p)={vdd} v(xdut.en_p_b)=0 v(xdut.en_n)={vdd} v(xdut.en_n_b)=0
++ v(xdut.brk)=0 v(xdut.brk_b)={vdd}
++ v(xdut.gpa)={vdd} v(xdut.gna)={vdd} v(xdut.gpb)=0 v(xdut.gnb)=0
++ v(outp)=0 v(outn)={vdd} v(sense_a)=0 v(sense_b)={vddl}

@@ -16,13 +16,28 @@ Vrst  rst_in  0 pwl(0 0 {0.1 * period} 0 {0.1 * period + 2n} {vddl}
 +                   {0.3 * period} 0 {0.3 * period + 2n} {vddl})
 
 * pins through standard-cell drivers
-Xdclk clk_in  clk   vddl 0 drv18
-Xden  en_in   en    vddl 0 drv18
-Xdpd  pd_in   pd    vddl 0 drv18
-Xdtst test_in test  vddl 0 drv18
-Xdrst rst_in  rst_n vddl 0 drv18
+* The drivers are the tester's, so they take their current from a source of
+* their own that follows vddl through supply ramps, and vddl feeds the IP alone.
+Epins vpins 0 vddl 0 1
+Xdclk clk_in  clk   vpins 0 drv18
+Xden  en_in   en    vpins 0 drv18
+Xdpd  pd_in   pd    vpins 0 drv18
+Xdtst test_in test  vpins 0 drv18
+Xdrst rst_in  rst_n vpins 0 drv18
 
 * logic and driver
 Xctrl clk en pd test rst_n sense_a sense_b req_a req_b enable_p enable_n brake bleed
 + sig9 sig8 sig7 sig6 sig5 sig4 sig3 sig2 sig1 sig0 done vddl 0 ctrl
 Xdut  req_a req_b enable_p enable_n brake bleed sense_a sense_b outp outn vdd vddl 0 shadrv
+
+* latch state at time zero
+* Every output of the logic is low at the operating point, so both phases,
+* every control and all four output devices start off. The nodes are set on
+* the core's ports and labelled nets and on the top's own nets, because a
+* drawn block's inner nets may not be probed.
+.nodeset v(xdut.phase_a)=0 v(xdut.phase_b)=0
++ v(xdut.xcore.phase18_a)=0 v(xdut.xcore.phase18_b)=0
++ v(xdut.xcore.delayed_a)=0 v(xdut.xcore.delayed_b)=0
++ v(xdut.en_p)=0 v(xdut.en_p_b)={vdd} v(xdut.en_n)=0 v(xdut.en_n_b)={vdd}
++ v(xdut.brk)=0 v(xdut.brk_b)={vdd}
++ v(xdut.gpa)={vdd} v(xdut.gna)=0 v(xdut.gpb)={vdd} v(xdut.gnb)=0
