@@ -3,8 +3,9 @@ shadrv design review
 =====================
 
 The plan was reviewed before any circuit was designed, again after a second reading of the
-plan against the specification (S1 to S3), and once more before the core was drawn (N2, N3 and
-N5; P1 and P2 are cases that the corners and the first review left open). Each finding below holds for the plan as it stood. The table
+plan against the specification (S1 to S3), once more before the core was drawn (N2, N3 and
+N5; P1 and P2 are cases that the corners and the first review left open), and once the IP was
+built, before the output stage was drawn (D1 to D4, B2 to B5). Each finding below holds for the plan as it stood. The table
 gives the failing case, its severity, the fix and the bench or run that covers it. Benches are
 run with ``signoff sim signoff/shadrv.toml BENCH --corner CORNER`` or by ``signoff run``.
 
@@ -25,8 +26,8 @@ run with ``signoff sim signoff/shadrv.toml BENCH --corner CORNER`` or by ``signo
      - The bridge brakes between bursts (both pull-downs on, pull-ups masked). Bursts are framed
        on rising clock edges, so only whole cycles are sent.
      - burst bench at 40 and 300 kHz, counting through 0.8 ms after the burst, rows function and
-       function_typical, which also prints the peak drain-junction current of the six devices
-       on the pads (diode_peak_ua). The power-down case is P2.
+       function_typical, with rows output_low and output_high on the outputs' range. Junction
+       current is read at the pin by the junction bench on one leg. The power-down case is P2.
    * - R2
      - With both output devices saturated at mid-swing, the legs' common mode follows the
        PMOS/NMOS current ratio, which the corners move by 11 to 40 %, giving 8 to 60 ns of skew.
@@ -145,3 +146,67 @@ run with ``signoff sim signoff/shadrv.toml BENCH --corner CORNER`` or by ``signo
        stage of a predriver's pull-down chain at a quarter of its width, moves the model's leg A
        rising delay from 41.79 to 42.00 ns at tt (transistors 41.93 to 42.35 ns).
      - Fault pulldown_stage_quarter, caught by edge_excursion (0.82 to 1.18 V against 0.3 V).
+   * - D1
+     - The drawn core placed channel B as channel A turned 180 degrees, which is point symmetry.
+       The channels' centroids were 7 um (delay line) to 26 um (shifter pull-downs) apart, so a
+       linear gradient parts them by twice that offset.
+     - Major
+     - Every matched device is split into halves, and both channels' halves form a cross-quad
+       (a b / b a) about one centre, with end dummies and equal links on met2. Minimum-width
+       devices keep their W/L at twice the L, and the delay line's long NMOS are split in length.
+     - tests/test_centroid.py reads the gates from the GDS and prints every pair's offset (0.0 nm
+       for all 32). signoff/core.toml (drc, lvs, channel rows), lsflip (ls_flip_high_vdd), nop,
+       deadtime and the skew rows on the new extraction.
+   * - D2
+     - .ci/run installed into whichever python3 came first, and Debian's own interpreter
+       refuses that, so CI stopped at once on a machine with only the system directories.
+     - Minor
+     - .ci/run installs python3-venv, builds build/ci/venv from /usr/bin/python3 and puts it
+       first on PATH for every later step, so the benches' post steps run in it.
+     - .ci/run on a clean clone with an empty HOME and PATH reduced to the system directories.
+   * - D3
+     - 4 of 240 skew runs reached their operating point only through the transient fallback,
+       which can leave a latch between its states.
+     - Minor
+     - The whole-circuit decks set the core's ports and labelled nets and the top level's own
+       nets with .nodeset from the initial levels.
+     - skew at ss_cold and ff_cold, 30 samples, no fallback (design notes, section 7).
+   * - D4
+     - In power-down each bleed's replica drew 5 to 10 uA from vddl for as long as pd was high,
+       so power-down drew more than idle (18.9 uA from vdd and vddl at tt, 125 C).
+     - Major
+     - A foot switch gated by the leg keeps the replica only while the leg is high, so a held leg's
+       bleed sits at the bleed line's logic level with no static current. The 1.8 V PMOS of the
+       core are high-threshold, as are those of the standard cells.
+     - pdtotal bench, row pd_total_current (at most 2 uA at 125 C, 5.5 V, 1.98 V, every corner);
+       pd_peak_low, pd_peak_high and the burst rows.
+   * - B2
+     - With the half-bridge extracted, the burst and pdpeak decks' device probes by name fail and
+       void every burst and pdpeak run.
+     - Critical
+     - The decks save only pins. Junction current is read at the pin of one leg on a block bench.
+     - burst and pdpeak with both legs extracted (function, output_low, output_high, pd_peak_low,
+       pd_peak_high); junction bench.
+   * - B3
+     - A lone early device of a diagonal charges both 50 pF holds at about 4 mV/ps, so a finger
+       spread budget of 1 ns would push a leg about 2 V past a rail.
+     - Major
+     - The diagonal's mean turn-on is budgeted at 30 ps at ff_cold, and both gates of the drawn
+       leg are fed alike from the middle of one side.
+     - deadtime bench, row diagonal_match at ff_cold; edge_excursion with both legs extracted.
+   * - B4
+     - One extracted transistor a finger would give about 690 output devices, and the ff_cold
+       supply-ramp run would pass its time-out.
+     - Major
+     - 50 um fingers (71 transistors a leg), and the whole circuit simulates Magic's extraction
+       with parallel fingers merged, 5 transistors a leg with every extracted capacitor.
+     - ramp run at ff_cold with both legs extracted (26.5 minutes unmerged, 17.9 merged);
+       CI's wall and CPU time.
+   * - B5
+     - A fault patched into a drawn block's schematic leaves the simulated extraction as it was,
+       so it is never caught.
+     - Major
+     - cm_hold_missing removes the hold capacitor from the schematic and from the layout script,
+       with ``build = "make layout"``. pulldown_stage_quarter stays a schematic patch while the
+       predriver is schematic.
+     - The faults check of signoff/shadrv.toml.

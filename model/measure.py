@@ -163,19 +163,26 @@ def bridge(dc, capacitance, tran, vdd):
         raise MeasureError(f"off-state capacitance {capacitance:g} F is out of range")
     figures["bridge_off_pf"] = capacitance * 1e12
 
-    # bleed: saturation line from half supply to full, knee from 0.1 V, reverse at -0.2 V
+    # bleed: the replica's saturation line from half supply to full, the fully
+    # driven hold near ground, reverse at -0.2 V. Between the two the DC sweep
+    # rises well above the saturation line before the foot switch closes. A
+    # drain passes there with the gate still at the replica's level, because
+    # the gate takes about 0.4 us to rise through its resistor, so the model
+    # joins the two lines with a knee of saturation over hold instead.
     def sink(v):
         return float(np.interp(v, vout, dc["ibleed"]))
 
     slope = (sink(vdd) - sink(vdd / 2)) / (vdd / 2)
     saturation = sink(vdd / 2) - slope * vdd / 2
-    ratio = sink(0.1) / (saturation + slope * 0.1)
-    if not (saturation > 0 and 0 < ratio < 1 and sink(-0.2) < 0):
-        raise MeasureError("the bleed sweep is not a saturating sink")
+    hold = sink(0.1) / 0.1
+    reverse = sink(-0.2) / -0.2
+    if not (saturation > 0 and hold * 0.1 > saturation and reverse > 0):
+        raise MeasureError("the bleed sweep is not a held leg with a saturating sink")
     figures["bleed_sat_ma"] = saturation * 1e3
     figures["bleed_slope_ms"] = slope * 1e3
-    figures["bleed_knee_v"] = 0.1 / float(np.arctanh(ratio))
-    figures["bleed_reverse_ms"] = sink(-0.2) / -0.2 * 1e3
+    figures["bleed_hold_ms"] = hold * 1e3
+    figures["bleed_knee_v"] = saturation / hold
+    figures["bleed_reverse_ms"] = reverse * 1e3
 
     # bleed step at half supply
     vddl = level(tran, "vddl")

@@ -213,15 +213,16 @@ def test_leg_current_of_the_wrong_sign_fails():
 # ----------------------------------------------------------------------------
 
 def bridge_inputs(r_up=16.6, k_up=0.12, r_down=16.5, k_down=0.2, saturation=6.8e-3,
-                  slope=0.47e-3, knee=0.17, reverse=0.063, delay_on=190.0, width_on=150.0,
-                  delay_off=17.0, width_off=46.0):
+                  slope=0.47e-3, hold=0.11, release=0.8, release_width=0.05, reverse=0.135,
+                  delay_on=190.0, width_on=150.0, delay_off=17.0, width_off=46.0):
     vout = np.arange(-0.5, 6.0001, 0.05)
     drop_up, drop_down = VDD - vout, vout
+    share = 1 / (1 + np.exp(-(vout - release) / release_width))
     dc = {"v-sweep": vout, "vout": vout,
           "iup": -drop_up / (r_up + k_up * (drop_up - VDD / 2)),
           "idown": drop_down / (r_down + k_down * (drop_down - VDD / 2)),
           "ibleed": np.where(vout < 0, reverse * vout,
-                             (saturation + slope * vout) * np.tanh(vout / knee))}
+                             (1 - share) * hold * vout + share * (saturation + slope * vout))}
     time = np.arange(0, 21e-6, 1e-9)
     bleed = levels(time, [1e-6, 11e-6], 0, VDDL, 1e-9)
     sink = np.zeros_like(time)
@@ -246,12 +247,26 @@ def test_bridge_branches_bleed_and_capacitance():
     assert figures["bridge_off_pf"] == pytest.approx(51.5)
     assert figures["bleed_sat_ma"] == pytest.approx(6.8, rel=1e-4)
     assert figures["bleed_slope_ms"] == pytest.approx(0.47, rel=1e-3)
-    assert figures["bleed_knee_v"] == pytest.approx(0.17, rel=1e-3)
-    assert figures["bleed_reverse_ms"] == pytest.approx(63.0, rel=1e-6)
+    assert figures["bleed_hold_ms"] == pytest.approx(110.0, rel=1e-4)
+    assert figures["bleed_knee_v"] == pytest.approx(6.8e-3 / 0.11, rel=1e-3)
+    assert figures["bleed_reverse_ms"] == pytest.approx(135.0, rel=1e-6)
     assert figures["bleed_on_ns"] == pytest.approx(190.0, abs=1.0)
     assert figures["bleed_on_edge_ns"] == pytest.approx(150.0, abs=1.0)
     assert figures["bleed_off_ns"] == pytest.approx(17.0, abs=1.0)
     assert figures["bleed_off_edge_ns"] == pytest.approx(46.0, abs=1.0)
+
+
+def test_bleed_knee_follows_its_hold():
+    weak, tran = bridge_inputs(hold=0.08)
+    strong, _ = bridge_inputs(hold=0.22)
+    assert measure.bridge(weak, 51.5e-12, tran, VDD)["bleed_knee_v"] == pytest.approx(6.8e-3 / 0.08, rel=1e-3)
+    assert measure.bridge(strong, 51.5e-12, tran, VDD)["bleed_knee_v"] == pytest.approx(6.8e-3 / 0.22, rel=1e-3)
+
+
+def test_bleed_without_a_hold_fails():
+    dc, tran = bridge_inputs(hold=0.05)
+    with pytest.raises(MeasureError):
+        measure.bridge(dc, 51.5e-12, tran, VDD)
 
 
 def test_bridge_swapped_branches_and_bad_inputs_fail():

@@ -26,21 +26,21 @@ Aout [d_req_a d_req_b d_enable_p d_enable_n d_brake d_bleed
 +    [a_req_a a_req_b a_enable_p a_enable_n a_brake a_bleed
 +     a_sig9 a_sig8 a_sig7 a_sig6 a_sig5 a_sig4 a_sig3 a_sig2 a_sig1 a_sig0 a_done] ctrl_out
 
-Xdra a_req_a    req_a    vddl vss drv18
-Xdrb a_req_b    req_b    vddl vss drv18
-Xdep a_enable_p enable_p vddl vss drv18
-Xden a_enable_n enable_n vddl vss drv18
-Xdbk a_brake    brake    vddl vss drv18
-Xdbl a_bleed    bleed    vddl vss drv18
-Xds9 a_sig9     sig9     vddl vss drv18
-Xds8 a_sig8     sig8     vddl vss drv18
-Xds7 a_sig7     sig7     vddl vss drv18
-Xds6 a_sig6     sig6     vddl vss drv18
-Xds5 a_sig5     sig5     vddl vss drv18
-Xds4 a_sig4     sig4     vddl vss drv18
-Xds3 a_sig3     sig3     vddl vss drv18
-Xds2 a_sig2     sig2     vddl vss drv18
-Xds1 a_sig1     sig1     vddl vss drv18
-Xds0 a_sig0     sig0     vddl vss drv18
-Xddn a_done     done     vddl vss drv18
+Xdra a_req_a    req_a    vddl vss drv18_hvt
+Xdrb a_req_b    req_b    vddl vss drv18_hvt
+Xdep a_enable_p enable_p vddl vss drv18_hvt
+Xden a_enable_n enable_n vddl vss drv18_hvt
+Xdbk a_brake    brake    vddl vss drv18_hvt
+Xdbl a_bleed    bleed    vddl vss drv18_hvt
+Xds9 a_sig9     sig9     vddl vss drv18_hvt
+Xds8 a_sig8     sig8     vddl vss drv18_hvt
+Xds7 a_sig7     sig7     vddl vss drv18_hvt
+Xds6 a_sig6     sig6     vddl vss drv18_hvt
+Xds5 a_sig5     sig5     vddl vss drv18_hvt
+Xds4 a_sig4     sig4     vddl vss drv18_hvt
+Xds3 a_sig3     sig3     vddl vss drv18_hvt
+Xds2 a_sig2     sig2     vddl vss drv18_hvt
+Xds1 a_sig1     sig1     vddl vss drv18_hvt
+Xds0 a_sig0     sig0     vddl vss drv18_hvt
+Xddn a_done     done     vddl vss drv18_hvt
 .ends ctrl

@@ -23,9 +23,10 @@ sense_a, sense_b <---------------------------------+--[ predriver B ]--[ halfbri
                               [ sense A ], [ sense B ] on outp, outn
 ```
 
-The non-overlap cells and the phase shifters form the core, which is drawn in common centroid
-(layout/core.py) and simulated from its extracted netlist in every whole-circuit
-bench. Each predriver has one tapered chain per output device, and the first stage of each
+The non-overlap cells and the phase shifters form the core, which is drawn as one cell in which
+every matched device is split into halves placed as a cross-quad, so both channels share one
+centroid (layout/core.py). Each output leg is drawn by layout/halfbridge.py. Every
+whole-circuit bench simulates the core and both legs from their extracted netlists. Each predriver has one tapered chain per output device, and the first stage of each
 chain applies the enable, the brake and an interlock that holds a device off until the other
 device of its leg is off.
 
@@ -39,8 +40,10 @@ of a burst leg A holds low while leg B drains C0 through a current-limited bleed
 and only then does the brake short both legs. pd turns all four output devices off through two
 independent paths, and with vddl absent every 5 V control line defaults to off. In power-down with
 vddl present both bleeds stay on and hold the outputs near ground, so a burst cut short by pd rings
-down in the transducer's own resistance. Test mode keeps the bleeds off, because it reads floating
-legs.
+down in the transducer's own resistance. Each bleed is current-limited by a replica only while its
+leg is above about 0.7 V, so the charge of C0 drains without pushing the other leg below ground,
+and a held leg's bleed then sits fully on at the logic level with no static current. Test mode
+keeps the bleeds off, because it reads floating legs.
 
 ## 3 Pins
 
@@ -136,13 +139,15 @@ Two commands do all the set-up and work on a fresh machine:
 | `make sim` | builds the logic and runs the main job: the 8-cycle burst at 40 and 300 kHz at tt, printing its figures |
 | `make test` | builds everything, runs the logic testbench, synthesis, the measurement tests and `signoff run` on each configuration in signoff/ |
 
-The drawn core needs the klayout Python module, and its checks need Magic, Netgen and KLayout,
-which `signoff` calls. The logic's flow needs OpenROAD and the stock OpenROAD flow scripts in
-$FLOW_HOME. Other targets are run by hand and never by CI:
+The drawn blocks need the klayout Python module, and their checks need Magic, Netgen and
+KLayout, which `signoff` calls. `.ci/run` builds a Python environment of its own under
+build/ci/venv (Debian's python3-venv) with pytest, NumPy and klayout, and puts it first on PATH.
+The logic's flow needs OpenROAD and the stock OpenROAD flow scripts in $FLOW_HOME. The other
+targets are listed below. CI runs `make layout` as part of `make test` and none of the rest.
 
 | command | what it does |
 |---|---|
-| `make layout` | draws the core into build/gds/core.gds (GDS is never committed) |
+| `make layout` | draws the core and one output leg into build/gds (GDS is never committed), and merges the leg's parallel fingers in Magic's extraction into build/layout/halfbridge.spice, the netlist that the whole circuit simulates |
 | `make pdpeak` | the burst cut short by pd at the motional current's peak, tt, 40 kHz |
 | `make crossings` | the kit's passive corners against the opposite transistor corner (sweeps/passives.toml) |
 | `make flow` | the stock OpenROAD flow on the control logic, with its slacks and violations |
@@ -151,8 +156,8 @@ $FLOW_HOME. Other targets are run by hand and never by CI:
 | `make longburst` | 200-cycle bursts through the model at every corner, with DC and even-order content |
 | `make plots` | the datasheet plots in doc/img from the last sign-off run (needs matplotlib) |
 
-The block benches nop, lsctl, ratio, stage, bleed and sense are design aids for `signoff sim`.
-No row uses them, so `signoff run` and CI do not run them. `.ci/run` installs what the tests use
+The block benches nop, lsctl, ratio, stage, bleed, sense and junction are design aids for
+`signoff sim`. No row uses them, so `signoff run` and CI do not run them. `.ci/run` installs what the tests use
 and calls `make test`.
 
 ## 6 Layout of the repository
@@ -160,7 +165,7 @@ and calls `make test`.
 | folder | contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the top shadrv |
-| layout/ | the core's layout script (klayout.db) |
+| layout/ | the layout scripts of the core and the output leg (klayout.db), their shared shapes, and the finger merge of the leg's extraction |
 | rtl/ | the control logic |
 | benches/ | ngspice benches, one a figure group, and their shared fixtures in benches/lib |
 | meas/ | the figures that the whole-circuit benches print, taken from their records |

@@ -203,19 +203,30 @@ delay difference sets these figures.
 
 ## 6 Layout
 
-The core is drawn by layout/core.py with klayout.db and checked by `signoff run
-signoff/core.toml`: zero DRC errors in the kit's KLayout deck and in Magic's full rules, and an
-LVS match of 64 devices and 7 ports. Channel B is channel A turned 180 degrees about the cell
-centre, so every matched pair of devices is centred on one point and both channels' routes have
-the same length on the same layers. The 1.8 V devices sit at the centre and the thick-oxide
-devices at the edges, and every row ends in a dummy. The core's figures are given below, from
-the same run.
+Two blocks are drawn with klayout.db and checked by their own configurations, with zero DRC
+errors in the kit's KLayout deck and in Magic's full rules and an LVS match. Every whole-circuit
+figure of section 4 simulates both from their extractions.
 
-| parameter | conditions | min | typ | max | limit | source |
-|---|---|---|---|---|---|---|
-| area | 28.88 x 37.18 um | | 1073.8 um2 | | | extracted core |
-| wiring capacitance | all nets | | 143.4 fF | | | extracted core |
-| channel delay difference, rising | mean plus 3 sigma of 30 samples, magnitude, tt, ss_cold, ff_cold | 0.18 ns | 0.33 ns | 0.62 ns | within 1 ns | extracted core |
-| channel delay difference, falling | mean plus 3 sigma of 30 samples, magnitude, tt, ss_cold, ff_cold | 0.014 ns | 0.023 ns | 0.049 ns | within 1 ns | extracted core |
+The core (layout/core.py, `signoff run signoff/core.toml`) is one flat cell in three stacked
+sections, the delay line, the rest of the 1.8 V logic and the 5 V shifters. Every matched device
+is split into two halves, and the halves of both channels form a cross-quad (a b / b a) about the
+section's centre, so both channels' copies of each device share one centroid. A test reads the
+gates back from the GDS and finds every pair's centroid offset 0.0 nm in x and y. The short
+1.8 V PMOS are high-threshold devices, as in the kit's standard cells, so the core leaks about
+0.03 uA at 125 C in power-down. Rows end in dummies, and the two channels' links are of equal
+length on the same layer.
+
+The output leg (layout/halfbridge.py, `signoff run signoff/halfbridge.toml`) is drawn once and
+placed twice. Its devices have 50 um fingers with each gate barred at both ends, in tap rings,
+with drains and sources strapped on stacked met1 and met2. Each ballast branch is eight parallel
+generic-poly segments, and the 50 pF MIM sits over the devices. Both gates are fed alike from the
+middle of one side. The whole circuit simulates Magic's extraction of the leg with its parallel
+fingers merged (5 transistors a leg, every extracted capacitor kept). The metal straps add
+0.23 Ohm to the pull-up branch and 0.29 Ohm to the pull-down branch, worked out from the drawn
+geometry. The block figures are given below.
+
+BLOCK_TABLE
 
 ![core layout](img/core_layout.png)
+
+![output leg layout](img/halfbridge_layout.png)

@@ -194,16 +194,41 @@ case. The ramp run itself takes 16 to 17 minutes at ff_cold with either solver, 
 length of `signoff run`, and `make signoff` runs the other configurations beside it at low
 priority.
 
+**Operating point through the transient fallback.** 4 of the 240 skew runs (ff_cold sample 20
+and ss_cold sample 4, both frequencies) reached their operating point only through ngspice's
+transient fallback, which can leave a latch between its states. A .nodeset of the core's ports
+and labelled nets alone still left two fallbacks at ss_cold (samples 5 and 8). The whole-circuit
+decks now also set the top level's own nets (control-shifter outputs, the four gates, and in the
+open-loop decks outp, outn and the sense outputs) from the initial levels: leg A low and leg B
+high in open loop, everything off in closed loop, where every logic output is low at the
+operating point. With 30 samples at 300 kHz no ss_cold or ff_cold run falls back, and the skew
+moved by at most 13 ps a sample (`signoff sim signoff/shadrv.toml skew --corner ff_cold` and
+`ss_cold`, `--at fburst=300e3`). At ff_cold the direct solution still fails and dynamic gmin
+stepping completes it.
+
+**Device probes in the whole-circuit decks.** The burst and pdpeak decks summed the output
+devices' drain-junction currents by name, which the extraction renumbers. They now save only
+pins, and the junction bench (one leg, devices off, out swept from -0.4 V to vdd + 0.4 V through
+1 Ohm) gives the pin current at tt: -0.57 uA at -0.3 V, -0.039 uA at -0.2 V and 0.0074 uA at
+vdd + 0.3 V, on the schematic leg.
+
 ## 8 Drawn core
 
-The core (both nop_cell and both ls, 64 devices) is drawn by layout/core.py as one flat cell of
-28.88 x 37.18 um, 1073.8 um2, with 143.4 fF of extracted wiring capacitance. Channel B is channel
-A turned 180 degrees about the cell centre, so every device, route, via and label has an exact
-twin, and each matched pair is centred on the cell centre. From the centre out are the shared
-vddl tap and 1.8 V nwell, the 1.8 V p row, its routing band, the 1.8 V n row, the vss tap, the
-5 V n row, its band and the 5 V p row in the vdd nwell, with the vdd tap at the edge. Every row
-ends in a tied-off dummy at both ends. A script comparison of the extracted netlist with a and b
-exchanged finds no device and no capacitor that differs.
+The core (both nop_cell and both ls) is drawn by layout/core.py as one flat cell in three stacked
+sections: the delay line (line2, line3 and the delayed stage), the rest of the 1.8 V logic, and
+the 5 V shifters. Every matched device of a channel is split into two equal halves. The lower
+half of each section holds one half of each device of both channels, a beside b, and the upper
+half is its mirror about the section's centre rail with a and b exchanged, so every device forms
+an a b / b a cross-quad and both channels' copies share one centroid. Each net's two halves are
+joined by a pair of met2 links of equal length, and channel a takes the left link of every other
+net. Rows end in tied-off dummies, and a text on layer 236/0 names each gate half for the
+centroid test (tests/test_centroid.py), which reads the gates from poly and diffusion in the GDS.
+Every offset is 0.0 nm in x and y for the 32 matched devices.
+
+The first drawing of the core placed channel B as channel A turned 180 degrees about the cell
+centre. That is point symmetry, so the two channels' centroids were about 7 um apart for the
+delay-line devices and 26 um for the shifter pull-downs. The entries below up to the cross-quad
+paragraph were met on that drawing (1073.8 um2, 143.4 fF, 64 devices).
 
 **Gate pads notched the poly.** A 0.27 x 0.33 gate pad joined to its gates by a 0.15 bar left
 0.005 um notches (poly.2 in both decks). The bar is now as tall as the pad. The same cause gave
@@ -227,6 +252,40 @@ the routing band (150.1 fF in all). The long gates now leave the diffusion by a 
 The drawn core adds about 1.6 ns of non-overlap at tt (rising request-to-phase delay 17.60 ns
 extracted against 16.02 ns for the schematic with its estimated wire loads, both at
 reltol=1e-4).
+
+**Cross-quad redraw.** Devices at the minimum width cannot be halved, so XMNR, XMNA, XMNB, XMN1
+and XMND4 became two 0.65 um halves at L = 0.3 (1.3/0.3, the same W/L), XMND1 two 0.42/0.3 halves,
+and the latch loads XMP1 and XMP2 0.84/1.0. The long delay NMOS XMND2 and XMND3 are split in
+length into series 0.42/3 halves, and the NOR pull-up into two separate stacks, because netgen
+merges parallel halves but not series ones. The first cut kept the long-channel stages in the
+1.8 V row, which was then twice as wide as the 5 V row (2341 um2, 331.6 fF), so the delay line
+moved into a mirrored section of its own (1878 um2). Rows aligned at the rail side ran long stems
+from short islands to the band; aligning them at the band side took the wiring from 306.9 to
+283.9 fF. Links of one net's a and b halves at 0.5 um pitch coupled 3.3 to 3.6 fF to each other,
+and a 1.0 um pitch cut that (279.6 fF). Links pushed into the vss and vddl straps at the cell
+edge (m2.2 and LVS shorts) and rail contacts outside their tap's li (li.6) were fixed by
+reserving the strap positions and drawing rails from each tap's own extent.
+
+**Systematic channel offset of the cross-quad.** The first full run passed its rows but showed a
+mean channel difference of -0.157 ns at tt and -0.246 ns at ss_cold (worst -0.755 ns), because
+the extracted couplings of a and b differ where their links lie at different x. Averaging every
+a/b coupling pair in the extracted netlist took the nominal difference from +0.118 to -0.002 ns,
+so the couplings were the cause. Link pairs kept 2 um from other links gave +0.119 / +0.179 ns
+(tt / ss_cold), links spanning whole halves +0.123 / +0.186 ns, and links kept off drain columns
++0.104 / +0.165 ns at 2163 um2, dropped for its area. The long link of line3 alone moved the
+offset by 0.27 / 0.45 ns, so the delayed stage moved into the delay section, where line3 stays
+local (+0.029 / +0.076 ns), and the side that channel a takes alternates from net to net
+(+0.030 / +0.051 ns).
+
+**Cost of the cross-quad.** The core grew from 1073.8 to 1996.0 um2 and from 143.4 to 281.6 fF
+of wiring, and the delay-line nodes carry about three times their old wiring (line2 12.0 fF
+against 3.5 fF, line3 7.3 against 1.3 fF). The non-overlap grew by about 27 % (16.65 to 21.10 ns
+at tt, 10.22 to 12.59 ns at ff_cold, bench nop), and the channel rows' 3 sigma with it, because
+mismatch in ns scales with the delay. The kit's mismatch model has no gradient term, so the
+common centroid's benefit shows in no row and only its wiring does. Channel rows after the redraw
+and the high-threshold PMOS (`signoff run signoff/core.toml`, extracted core, mean / 3 sigma):
+rising -0.000 / 0.314 ns at tt, -0.001 / 0.628 ns at ss_cold and +0.002 / 0.187 ns at ff_cold,
+falling within 0.082 ns, against 1 ns.
 
 ## 9 Crossings outside the locked corners
 
@@ -316,3 +375,99 @@ transducer's start at 40 kHz (Q about 20), so the long bursts run 200 cycles and
 legs' crossings by 0.27 ns and left the skew where it was, because the legs are tied by C0. The
 long bursts apply the measured skew as a scale of leg A's branch resistance, found by secant
 steps on the model's own skew.
+
+## 11 Drawn output leg
+
+layout/halfbridge.py draws one leg (163,287 um2, 407.0 x 401.2 um, most of it the ballast). The
+output devices have 50 um fingers with each gate barred in poly at both ends, 36 for the PMOS in
+three sub-arrays and 13 for the NMOS, each region in a tap ring with tap columns between the PMOS
+sub-arrays (LU.2). Drains strap upwards and sources downwards on stacked met1 and met2 columns.
+Each ballast branch is eight parallel 50/112 generic-poly segments, the PMOS branch above the
+centre line and the NMOS branch mirrored below, and the output sheet is met4. One 158 x 158 um
+MIM is centred over both devices. Both gates are fed from the middle of the left side through a
+stub whose width scales with the gate width, so both see the same feed RC. The leg passes
+`signoff run signoff/halfbridge.toml` (both DRC decks, LVS, pex and the branch ratio row).
+
+**Off-grid gate stub.** The scaled PMOS gate stub was 2.2154 um wide (m1 off grid), and is now
+rounded to 0.01 um.
+
+**No via2 under the MIM.** Magic refuses via2 under the MIM (capm.8), so the vss bus runs out
+past both sides of it to tabs of the bottom plate.
+
+**Supply-ramp run past its time-out.** Magic's netlist has one transistor a finger, 71 a leg.
+With both legs simulated from it the ff_cold ramp run did not finish in its 20 minutes, and took
+26.5 minutes with more time (1575 s of CPU). layout/merge.py merges the parallel fingers of
+Magic's netlist, keeping every extracted capacitor, into 5 transistors a leg, and the whole
+circuit signs off on that netlist (`extracted` on the half-bridge's cell). The ramp run then took
+17.9 minutes (1059 s), against 18.8 minutes with schematic legs on the same day, so its time-out
+is now 30 minutes.
+
+**What the extraction changed.** Figures with both legs extracted beside schematic legs, from
+`signoff sim` on a copy of the configuration with the half-bridge's layout key: rail excursion at
+ff_cold 0.034 V against 0.056 V, swing at ss_hot 8.767 Vpp on both, edge at ss_hot 95.00 against
+94.85 ns, diagonal lead at ff_cold 20.1 against 25.3 ps. The extraction is capacitance only.
+The metal straps add 0.23 Ohm to the pull-up branch and 0.29 Ohm to the pull-down branch (0.46
+and 0.52 Ohm with the ballast terminals and diffusion contacts), worked out by hand from the
+drawn geometry and the kit's sheet resistances, which costs the swing about 0.007 V a branch.
+A finger's gate is about 4.8 kOhm end to end and 0.40 kOhm effective for the mean delay, about
+30 ps of finger delay at tt and the same within about 1 % for both devices.
+
+**Current density.** The only current-density rules under the kit's folder are in the
+sky130_fd_sc_hd technology LEF, in its LAYER sections, at 90 C junction temperature: 2.8 mA/um
+average and 6.1 mA/um rms for met1 and met2, 6.8 and 14.9 mA/um for met3 and met4, and 0.36,
+0.29 and 0.48 mA a cut for mcon, via and via2/via3. No rule for li, licon or poly is given there,
+so the poly ballast has no kit rule, and the kit gives no peak rule at all. At the 0.42 A edge
+peak (ff_cold) the narrowest strap (1.1 um of met2 at an NMOS column) carries 29 mA/um peak, an
+estimated 2.0 mA/um rms and 0.28 mA/um average, the vdd bus 18, 1.3 and 0.17 mA/um, and the
+ballast 1.05 mA/um peak. The rms figures are estimates from 8 mA of supply current at 300 kHz
+(about 13 nC an edge), not simulated.
+
+## 12 Power-down current
+
+**Replica current in power-down.** pd holds both bleeds on, and each bleed's replica reference
+drew from vddl for as long as pd was high: 13.9 uA at tt and 27 C, and 18.9 uA at tt with
+125 C, 5.5 V and 1.98 V (bench pdtotal, vdd and vddl together, pin drivers on a supply of their own), more than
+the IP draws idle. A hold device with its gate at vddl alone cannot replace the bleed, because
+after pd the high leg drains C0 through it saturated and the low leg carries the same current in
+reverse. Its reverse drop is then about 0.41 of the gate overdrive whatever the width, 0.45 to
+0.6 V at the corners, against the -0.3 V row.
+
+**Attempt 1: foot switch on the replica.** A 2/0.5 g5v0d10v5 NMOS in the replica's source, gated
+by the leg's own output, keeps the replica only while the leg is above about 0.7 V. The high leg
+drains C0 with the replica's current limit, and a leg near ground has its bleed's gate at the
+bleed line's logic level, fully on, with no static current. pdpeak then read -0.106 V worst
+(ff_cold, -0.117 V before) and the burst rows -0.058 V (ss_hot, 300 kHz). pdtotal fell from
+18.9 to 2.12 uA at tt, 125 C, and read 14.1 uA at ff, 125 C: the replica drew nothing, and the
+rest was leakage of 1.8 V PMOS at L = 0.15 (36.7 nA/um at tt and 206 nA/um at ff, 125 C, 1.98 V,
+single-device runs).
+
+**Attempt 2: the logic's output cells as the kit's cells.** The 1.8 V drivers that stand in for
+the logic's output cells used pfet_01v8, while the kit's sky130_fd_sc_hd cells use pfet_01v8_hvt
+(0.057 and 0.96 nA/um at the same points). With high-threshold PMOS in those stand-ins pdtotal
+read 0.565 uA at tt and 3.08 uA at ff, 125 C, now the core's leakage. The same change in the
+bench's own pin drivers made the clock's edge at the logic's input so slow at low vddl that the
+ss_cold supply-ramp run stepped back past a co-simulation event ("time reversal in Icarus Shim
+VPI", which voids the run, at 240 us and 850 us). The pin drivers, which are on a supply of their
+own and outside the IP, therefore keep standard-threshold PMOS (drv18), and only the logic's
+output stand-ins are high-threshold (drv18_hvt). A 300 us cut of the ramp run at ss_cold showed
+the errors with high-threshold pin drivers and none without.
+
+**Fix: high-threshold PMOS in the core.** Every short 1.8 V PMOS of the core is pfet_01v8_hvt,
+drawn with the hvtp implant 0.18 um beyond the p-diffusion (hvtp.3). The L = 6 delay-line PMOS
+keep the standard threshold, because at that length they leak about 40 times less than a
+0.15 um device of the same width, and their strength sets the non-overlap. The core's own vddl
+current in power-down fell from 0.386 to 0.0017 uA at tt and from 3.17 to 0.032 uA at ff
+(125 C), and pdtotal reads 0.102 uA at tt, 0.279 uA at ff_cold and 0.049 uA at ss_hot (all at
+125 C, 5.5 V, 1.98 V). The non-overlap grew by 0.26 ns at tt.
+
+**Model of the switched bleed.** The model bench's DC sweep of the bleed is no longer a
+saturating sink. Near ground the leg's own bleed is fully driven (114 mS at tt), the current
+rises to about 43 mA at 0.6 V, and once the foot switch closes above about 0.9 V it falls to the
+replica's 7.5 mA, so the bench stopped with "the bleed sweep is not a saturating sink". A first
+model blended the hold line and the saturation line by a logistic share of the switch, fitted to
+the sweep. Around the model, the logic bench then read -0.318 V on a leg after pd at 300 kHz,
+because the blend let the draining leg pass 40 mA at 0.7 V. In a drain the gate is still at the
+replica's level when the leg passes that range, because XRB takes about 0.4 us to lift it, so
+the transistors show no such current. The model now keeps its saturating sink and takes the knee
+as the saturation current over the hold conductance, so the slope near ground is the fully driven
+hold's. The logic bench passes, and delay_error_pct reads 0.60 % at tt.
