@@ -225,7 +225,7 @@ fingers merged (5 transistors a leg, every extracted capacitor kept). The metal 
 0.23 Ohm to the pull-up branch and 0.29 Ohm to the pull-down branch, worked out from the drawn
 geometry. The block figures are given below.
 
-BLOCK_TABLE
+Block figures are in README section 4 and in the design notes, sections 8 and 11.
 
 ![core layout](img/core_layout.png)
 
