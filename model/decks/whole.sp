@@ -9,7 +9,10 @@ model whole: leg delays of the whole circuit under steady phase drive
 .include $ROOT/benches/lib/bvd.spice
 .include $ROOT/spice/shadrv.spice
 
-.option reltol=1e-4
+* At ss_cold the default 1 pA current tolerance lost the step at a clock edge
+* while leg A sat a few millivolts above ground; 100 pA clears it, as in the
+* pdpeak deck, and moves no leg delay by more than 0.01 ns.
+.option reltol=1e-4 abstol=1e-10
 
 .param period = {1 / fburst}
 .param lm     = {fburst < 100e3 ? 158m : 2.81m}

@@ -376,6 +376,16 @@ legs' crossings by 0.27 ns and left the skew where it was, because the legs are 
 long bursts apply the measured skew as a scale of leg A's branch resistance, found by secant
 steps on the model's own skew.
 
+**Lost step in the whole-circuit run at ss_cold.** With the switched bleed and the legs
+extracted, the model bench's whole-circuit run at ss_cold stopped with "Timestep too small" on
+vlogic at 5.33 us, the second rising clock edge at 300 kHz, while outp sat at 6 mV and jumped by
+about 1 mV between steps of 1e-23 s (clean-clone CI of the commit that modelled the switched
+bleed). The default reltol, reltol 2e-4, or trapezoidal integration each ran through; gear of
+order 2 did not. The deck keeps reltol 1e-4 and takes a current tolerance of 100 pA, as the
+pdpeak deck does. Against the default tolerance, the trapezoidal rule and reltol 2e-4 the four
+leg delays moved by at most 0.05 ns, and `signoff sim signoff/shadrv.toml model` reads 0.46,
+0.38, 0.36 and 0.48 % at tt, ss_cold, ss_hot and ff_cold.
+
 ## 11 Drawn output leg
 
 layout/halfbridge.py draws one leg (163,287 um2, 407.0 x 401.2 um, most of it the ballast). The
