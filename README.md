@@ -62,67 +62,89 @@ The IP's pins are listed below.
 
 ## 4 Results
 
-The tables give the worst figure of each row over its corners, from `signoff run
-signoff/shadrv.toml` and `signoff run signoff/core.toml` on this version (2026-12-23). Every
-whole-circuit bench simulates the drawn core from its Magic extraction, and the other blocks
-(control shifters, predrivers, half-bridges, sense) from their schematics with estimated wire
-loads. Skew rows are 3 sigma about the mean of 30 fixed-seed mismatch samples at each corner and
-frequency. Corners are tt (5.0 V, 1.8 V, 27 C), ss_cold (4.5 V, 1.62 V, -40 C), ss_hot (4.5 V,
-1.62 V, 125 C) and ff_cold (5.5 V, 1.98 V, -40 C).
+The tables give the worst figure of each row over its corners, from `signoff run` on every
+configuration in the clean-clone CI run of this version (2026-12-23, two cores), except the model
+row, which is from `signoff sim signoff/shadrv.toml model` at each corner on the same day. Every
+whole-circuit bench simulates the drawn core and both drawn legs from their extractions, and the
+control shifters, predrivers and sense comparators from their schematics with estimated wire
+loads. Skew rows are the 3 sigma bound about the mean of 30 fixed-seed mismatch samples at each
+corner and frequency. Corners are tt (5.0 V, 1.8 V, 27 C), ss_cold (4.5 V, 1.62 V, -40 C),
+ss_hot (4.5 V, 1.62 V, 125 C) and ff_cold (5.5 V, 1.98 V, -40 C).
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| burst cycles (8 rising edges with en high) | 8 | 8 | every corner, 40 and 300 kHz | extracted core |
-| skew, outp rising | within 5 ns (stretch 2 ns) | 0.456 ns | ss_cold, 300 kHz | extracted core |
-| skew, outp falling | within 5 ns (stretch 2 ns) | -0.440 ns | ss_cold, 300 kHz | extracted core |
-| dead time at the output gates | at least 2 ns | 9.98 ns | ff_cold | extracted core |
-| differential swing at 4.5 V | at least 8.6 Vpp | 8.77 Vpp | ss_hot | extracted core |
-| differential 10-90 % edge | at most 150 ns | 94.6 ns | ss_hot | extracted core |
-| power-down vdd current | at most 2 uA | 0.25 uA | ff, 125 C, 5.5 V | extracted core |
-| vdd current, 300 kHz drive | at most 17 mA | 8.13 mA | tt | extracted core |
-| lowest output over a burst and its brake | at least -0.3 V | -0.061 V | ff_cold, 300 kHz | extracted core |
-| highest output over a burst, less vdd | at most 0.3 V | 0.056 V | ff_cold, 40 kHz | extracted core |
-| output excursion past a rail during edges | at most 0.3 V | 0.050 V | ff_cold | extracted core |
-| lowest output after pd at the motional peak | at least -0.3 V | -0.117 V | ss_hot, 40 kHz | extracted core |
-| highest output after pd at the motional peak, less vdd | at most 0.3 V | 0.056 V | ff_cold, 40 kHz | extracted core |
-| shifters flip at vdd 5.5 V, vddl 1.62 V | both flip | both flip | ss_cold | schematic |
-| gate overlap during supply ramps | 0 ns | 0 ns | ss_cold, ff_cold | extracted core |
-| model against transistors, leg delay from request | within 5 % | 0.43 % | ff_cold | model and extracted core |
-| test-mode signature bits in error | 0 | 0 | every corner | extracted core |
+| burst cycles (8 rising edges with en high) | 8 | 8 | every corner, 40 and 300 kHz | extracted core and legs |
+| skew, outp rising | within 5 ns (stretch 2 ns) | -0.668 ns | ss_hot, 300 kHz | extracted core and legs |
+| skew, outp falling | within 5 ns (stretch 2 ns) | 0.677 ns | ss_hot, 40 kHz | extracted core and legs |
+| dead time at the output gates | at least 2 ns | 12.6 ns | ff_cold | extracted core and legs |
+| diagonal lead, PMOS over NMOS turn-on | within 30 ps | 20.1 ps | ff_cold | extracted core and legs |
+| differential swing at 4.5 V | at least 8.6 Vpp | 8.77 Vpp | ss_hot | extracted core and legs |
+| differential 10-90 % edge | at most 150 ns | 95.0 ns | ss_hot | extracted core and legs |
+| power-down vdd current | at most 2 uA | 0.23 uA | ff_cold at 125 C, 5.5 V | extracted core and legs |
+| power-down vdd and vddl current | at most 2 uA | 0.28 uA | ff_cold at 125 C, 5.5 V, 1.98 V | extracted core and legs |
+| vdd current, 300 kHz drive | at most 17 mA | 8.14 mA | tt | extracted core and legs |
+| lowest output over a burst and its brake | at least -0.3 V | -0.054 V | ss_hot, 300 kHz | extracted core and legs |
+| highest output over a burst, less vdd | at most 0.3 V | 0.051 V | ss_hot, 40 kHz | extracted core and legs |
+| output excursion past a rail during edges | at most 0.3 V | 0.036 V | ss_hot | extracted core and legs |
+| lowest output after pd at the motional peak | at least -0.3 V | -0.096 V | ss_hot, 40 kHz | extracted core and legs |
+| highest output after pd at the motional peak, less vdd | at most 0.3 V | 0.051 V | ss_hot, 40 kHz | extracted core and legs |
+| shifters flip at vdd 5.5 V, vddl 1.62 V | both flip | both flip | ss_cold | extracted core |
+| gate overlap during supply ramps | 0 ns | 0 ns | ss_cold, ff_cold | extracted core and legs |
+| model against transistors, leg delay from request | within 5 % | 0.48 % | ff_cold | model and extracted core and legs |
+| test-mode signature bits in error | 0 | 0 | every corner | extracted core and legs |
 | failed checks of the logic bench around the model | 0 | 0 | tt parameters | model |
 | outputs unknown after reset | 0 | 0 | every mode | RTL in Icarus |
 | setup slack of the routed logic | at least 0 | 5.98 ns | ss_n40C_1v60 | routed logic |
 | hold slack of the routed logic | at least 0 | 0.242 ns | ff_n40C_1v95 | routed logic |
 | route and antenna violations | 0 | 0 | | routed logic |
 
-The drawn core has a configuration of its own. It passes DRC (the kit's KLayout deck and
-Magic's full rules) and LVS, covers 1073.8 um2 (28.88 x 37.18 um) and carries 143.4 fF of
-extracted wiring capacitance. Its row compares the delays of its two channels from request to
-5 V phase, loaded by both predrivers, with 30 mismatch samples at tt, ss_cold and ff_cold.
+The skew is mostly a mean offset between the legs that follows the corner (-0.55 ns rising at
+ss_hot, +0.20 ns at ss_cold, -0.29 ns at ff_cold, and the opposite sign falling), with 3 sigma of
+0.06 to 0.13 ns about it. Its sign follows the legs' common mode at the crossing, which the skew
+bench prints (5.8, -6.4, 13.8 and 14.2 mV from vdd/2 at tt, ss_cold, ss_hot and ff_cold).
 
-| row | limit | worst | where | source |
-|---|---|---|---|---|
-| channel A less channel B delay, rising | within 1 ns | -0.619 ns | ss_cold | extracted core |
-| channel A less channel B delay, falling | within 1 ns | 0.049 ns | ss_cold | extracted core |
+The drawn blocks have configurations of their own, which pass DRC (the kit's KLayout deck and
+Magic's full rules), LVS and parasitic extraction. The core covers 1996.0 um2 (38.26 x 52.17 um)
+and carries 281.6 fF of extracted wiring capacitance, and its rows compare the delays of its two
+channels from request to 5 V phase, loaded by both predrivers, over 30 mismatch samples. An
+output leg covers 163,287 um2 (407.2 x 401.0 um), and its row is the ratio of pull-up to
+pull-down branch resistance at mid-swing under full gate drive, which sets the legs' common mode
+and so the skew. Its limit is the schematic's spread over the three corners (0.991 to 1.006) with
+0.005 a side for a 0.1 Ohm strap difference in a 16.5 Ohm branch.
 
-At tt the mean skew over the 30 samples is +0.11 ns on the rising edge and -0.11 ns on the
-falling one at both frequencies. On the schematic core with estimated wire loads the worst skew
-was +0.44 and -0.43 ns (ss_cold), so the drawn core leaves skew where it was. The burst at both
-frequencies and one second-cycle edge are plotted below from the same run (tt, extracted
-core). The two legs cross vdd/2 together, and the ring-down after the brake stays far
-below the +0.8 vdd count threshold.
+| block | row | limit | worst | where | source |
+|---|---|---|---|---|---|
+| core | channel A less channel B delay, rising | within 1 ns | 0.783 ns | ss_cold | extracted core |
+| core | channel A less channel B delay, falling | within 1 ns | 0.097 ns | ss_cold | extracted core |
+| output leg | pull-up over pull-down branch resistance | 0.986 to 1.011 | 0.991 | ff_cold | extracted leg |
+
+Both legs were also run from their schematics beside the extractions (`signoff sim` on a copy of
+signoff/shadrv.toml without the legs' layout key, drawn core in both), as listed below.
+
+| figure | corner | schematic legs | extracted legs |
+|---|---|---|---|
+| differential swing | ss_hot | 8.767 Vpp | 8.767 Vpp |
+| differential 10-90 % edge | ss_hot | 94.85 ns | 95.00 ns |
+| output excursion past a rail | ff_cold | 0.056 V | 0.034 V |
+| diagonal lead | ff_cold | 25.3 ps | 20.1 ps |
+
+The burst at both frequencies and one second-cycle edge are plotted below from the CI run (tt,
+extracted core and legs). The two legs cross vdd/2 together, and the ring-down after the brake
+stays far below the +0.8 vdd count threshold.
 
 ![core layout](doc/img/core_layout.png)
+
+![output leg layout](doc/img/halfbridge_layout.png)
 
 ![8-cycle bursts at tt](doc/img/burst_tt.png)
 
 ![second-cycle rising edge at tt](doc/img/edge_tt.png)
 
 Five planted faults (tests/faults) are checked by `signoff run`: the half-bridge's hold
-capacitor left out and a predriver pull-down stage at a quarter of its width (both caught by
-the rail-excursion row), leg A's pull-down chain enabled by the brake line (test signature), the
-sense bits latched one step early (logic bench), and the NOR pull-up contacts left out of the
-core's layout (LVS). doc/datasheet.md is the datasheet.
+capacitor left out of its schematic and its layout script, and a predriver pull-down stage at a
+quarter of its width (both caught by the rail-excursion row), leg A's pull-down chain enabled by
+the brake line (test signature), the sense bits latched one step early (logic bench), and the
+NOR pull-up contacts left out of the core's layout (LVS). doc/datasheet.md is the datasheet.
 
 ## 5 Building and testing
 

@@ -113,28 +113,31 @@ The corners are tt (5.0 V, 1.8 V, 27 C), ss_cold (4.5 V, 1.62 V, -40 C), ss_hot 
 low resistor and capacitor models. The load is the Butterworth-Van Dyke model of the transducer
 (C0 1 nF, Cm 0.1 nF, Rm 2 kOhm, Lm 158 mH at 40 kHz or 2.81 mH at 300 kHz) with both sense
 dividers. The table gives the least and greatest figure over the corners, the typical one at tt
-and the limit. Every figure is from `signoff run signoff/shadrv.toml` on 2026-12-23, with the
-core simulated from its extracted layout and the other blocks from their schematics.
+and the limit. Every figure is from `signoff run signoff/shadrv.toml` in the clean-clone CI run
+of 2026-12-23, with the core and both output legs simulated from their extracted layouts and the
+other blocks from their schematics.
 
 | parameter | conditions | min | typ | max | limit | source |
 |---|---|---|---|---|---|---|
-| burst cycles | en high at 8 rising edges, 40 and 300 kHz | 8 | 8 | 8 | exactly 8 | extracted core |
-| skew, outp rising | mean of 30 mismatch samples | -0.12 ns | +0.11 ns | +0.37 ns | | extracted core |
-| skew, outp rising | 3 sigma about the mean, worst corner | | | 0.46 ns | within 5 ns (stretch 2 ns) | extracted core |
-| skew, outp falling | mean of 30 mismatch samples | -0.37 ns | -0.11 ns | +0.12 ns | | extracted core |
-| skew, outp falling | 3 sigma about the mean, worst corner | | | -0.44 ns | within 5 ns (stretch 2 ns) | extracted core |
-| dead time at the output gates | 300 kHz load, every gap of a 3-cycle burst | 9.98 ns | 16.5 ns | 27.5 ns | at least 2 ns | extracted core |
-| differential swing | 300 kHz load, vdd 4.5 V | 8.77 Vpp | 8.82 Vpp | 8.85 Vpp | at least 8.6 Vpp | extracted core |
-| differential 10-90 % edge | 300 kHz load | 59.9 ns | 73.5 ns | 94.6 ns | at most 150 ns | extracted core |
-| vdd current | 300 kHz, continuous drive, tt | | 8.13 mA | | at most 17 mA | extracted core |
-| power-down vdd current | 125 C, vdd 5.5 V, vddl 1.98 V | 0.056 uA | 0.11 uA | 0.25 uA | at most 2 uA | extracted core |
-| lowest output | burst, brake and 0.8 ms of ring-down | -0.061 V | -0.058 V | -0.043 V | at least -0.3 V | extracted core |
-| highest output, less vdd | burst, brake and 0.8 ms of ring-down | 0.041 V | 0.049 V | 0.056 V | at most 0.3 V | extracted core |
-| rail excursion during edges | 300 kHz load | 0.034 V | 0.040 V | 0.050 V | at most 0.3 V | extracted core |
-| lowest output after pd | pd at the motional peak, 40 kHz | -0.117 V | -0.112 V | -0.081 V | at least -0.3 V | extracted core |
-| highest output after pd, less vdd | pd at the motional peak, 40 kHz | 0.043 V | 0.049 V | 0.056 V | at most 0.3 V | extracted core |
-| gate overlap during supply ramps | ss_cold and ff_cold | 0 ns | | 0 ns | 0 ns | extracted core |
-| peak vdd current during supply ramps | ss_cold and ff_cold, edge current into C0 | 276 mA | | 470 mA | | extracted core |
+| burst cycles | en high at 8 rising edges, 40 and 300 kHz | 8 | 8 | 8 | exactly 8 | extracted |
+| skew, outp rising | mean of 30 mismatch samples | -0.55 ns | -0.16 ns | +0.20 ns | | extracted |
+| skew, outp rising | 3 sigma bound about the mean, worst corner | | | -0.67 ns | within 5 ns (stretch 2 ns) | extracted |
+| skew, outp falling | mean of 30 mismatch samples | -0.20 ns | +0.16 ns | +0.55 ns | | extracted |
+| skew, outp falling | 3 sigma bound about the mean, worst corner | | | 0.68 ns | within 5 ns (stretch 2 ns) | extracted |
+| dead time at the output gates | 300 kHz load, every gap of a 3-cycle burst | 12.6 ns | 21.0 ns | 35.7 ns | at least 2 ns | extracted |
+| diagonal lead, PMOS over NMOS turn-on | each gate 1 V from its off rail, ff_cold | | | 20.1 ps | within 30 ps | extracted |
+| differential swing | 300 kHz load, vdd 4.5 V | 8.77 Vpp | 8.82 Vpp | 8.85 Vpp | at least 8.6 Vpp | extracted |
+| differential 10-90 % edge | 300 kHz load | 60.1 ns | 73.8 ns | 95.0 ns | at most 150 ns | extracted |
+| vdd current | 300 kHz, continuous drive, tt | | 8.14 mA | | at most 17 mA | extracted |
+| power-down vdd current | 125 C, vdd 5.5 V, vddl 1.98 V | 0.046 uA | 0.095 uA | 0.23 uA | at most 2 uA | extracted |
+| power-down vdd and vddl current | 125 C, vdd 5.5 V, vddl 1.98 V | 0.049 uA | 0.10 uA | 0.28 uA | at most 2 uA | extracted |
+| lowest output | burst, brake and 0.8 ms of ring-down | -0.054 V | -0.052 V | -0.038 V | at least -0.3 V | extracted |
+| highest output, less vdd | burst, brake and 0.8 ms of ring-down | 0.032 V | 0.043 V | 0.051 V | at most 0.3 V | extracted |
+| rail excursion during edges | 300 kHz load | 0.024 V | 0.034 V | 0.036 V | at most 0.3 V | extracted |
+| lowest output after pd | pd at the motional peak, 40 kHz | -0.096 V | -0.093 V | -0.066 V | at least -0.3 V | extracted |
+| highest output after pd, less vdd | pd at the motional peak, 40 kHz | 0.034 V | 0.043 V | 0.051 V | at most 0.3 V | extracted |
+| gate overlap during supply ramps | ss_cold and ff_cold | 0 ns | | 0 ns | 0 ns | extracted |
+| peak vdd current during supply ramps | ss_cold and ff_cold, edge current into C0 | 263 mA | | 424 mA | | extracted |
 
 The test mode and the control logic are judged by the figures below, from the same run. The
 signature is taken on transistors with the sequencer co-simulated, and the slacks from the
@@ -142,12 +145,16 @@ routed logic (sky130hd, stock OpenROAD flow, slow and fast corners, 5 % derate).
 
 | parameter | conditions | min | typ | max | limit | source |
 |---|---|---|---|---|---|---|
-| signature bits in error | 1 MHz, 50 pF on each output, every corner | 0 | 0 | 0 | 0 | extracted core |
+| signature bits in error | 1 MHz, 50 pF on each output, every corner | 0 | 0 | 0 | 0 | extracted |
 | setup slack | 1 MHz clock, ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 | | | 5.98 ns | at least 0 | routed logic |
 | hold slack | same | | | 0.242 ns | at least 0 | routed logic |
 | route and antenna violations | | | | 0 | 0 | routed logic |
 | unknown outputs after reset | burst idle, en high, pd, test | | | 0 | 0 | RTL (Icarus) |
 | failed checks around the model | bursts, brake, pd, test signature | | | 0 | 0 | model |
+
+The skew's mean follows the corner and its 3 sigma about that mean is 0.06 to 0.13 ns. The mean's
+sign follows the legs' common mode at the crossing, 5.8, -6.4, 13.8 and 14.2 mV from vdd/2 at
+tt, ss_cold, ss_hot and ff_cold, which the ratio of pull-up to pull-down branch resistance sets.
 
 Skew over the 30 mismatch samples at each corner and frequency is plotted below.
 
@@ -167,14 +174,15 @@ The model bench characterises the blocks at the corner (the core from its extrac
 predriver, a half-bridge and the sense comparator), writes the parameter file, runs the model
 in Icarus and the whole circuit on transistors, and compares each leg's propagation delay from
 its request (req_a, req_b) to its 50 % crossing. The table gives the model and transistor delays
-from the same run as section 4.
+from `signoff sim signoff/shadrv.toml model` at each corner on 2026-12-23, with the core and both
+legs extracted.
 
 | corner | leg A rise (model / transistors) | leg A fall | leg B rise | leg B fall | largest error |
 |---|---|---|---|---|---|
-| tt | 41.79 / 41.93 ns | 41.68 / 41.74 ns | 41.76 / 41.91 ns | 41.71 / 41.76 ns | 0.36 % |
-| ss_cold | 47.55 / 47.70 ns | 47.17 / 47.19 ns | 47.52 / 47.67 ns | 47.19 / 47.21 ns | 0.32 % |
-| ss_hot | 60.26 / 60.39 ns | 60.35 / 60.42 ns | 60.21 / 60.34 ns | 60.39 / 60.46 ns | 0.21 % |
-| ff_cold | 30.43 / 30.56 ns | 30.57 / 30.57 ns | 30.42 / 30.55 ns | 30.58 / 30.58 ns | 0.43 % |
+| tt | 46.82 / 47.03 ns | 46.98 / 47.08 ns | 46.78 / 46.98 ns | 47.02 / 47.13 ns | 0.46 % |
+| ss_cold | 55.07 / 55.28 ns | 54.80 / 54.87 ns | 55.00 / 55.19 ns | 54.88 / 54.96 ns | 0.38 % |
+| ss_hot | 69.10 / 69.34 ns | 69.63 / 69.78 ns | 69.04 / 69.25 ns | 69.70 / 69.88 ns | 0.36 % |
+| ff_cold | 33.42 / 33.58 ns | 33.70 / 33.73 ns | 33.39 / 33.55 ns | 33.73 / 33.77 ns | 0.48 % |
 
 The limit is 5 % at every corner. One edge of both is plotted below.
 
@@ -185,21 +193,22 @@ worst skew (3 sigma bound) of the sign-off run and the core's channel delay diff
 corner, runs 200 cycles at 40 and 300 kHz and gives the DC and even-order content of outp - outn
 over the last 100 cycles against the fundamental. The core configuration has no ss_hot corner,
 so ss_hot takes ss_cold's channel difference. The figures below are from `make longburst` on
-2026-12-23, with the skew and channel figures of that day's sign-off runs on the extracted core.
+2026-12-23, with the skew and channel figures of the clean-clone CI run of that day (core and
+legs extracted).
 
-| corner | burst | DC | 2nd harmonic | 4th harmonic |
-|---|---|---|---|---|
-| tt | 40 kHz | -120.1 dB | -88.1 dB | -89.9 dB |
-| tt | 300 kHz | -80.1 dB | -72.6 dB | -72.9 dB |
-| ss_cold | 40 kHz | -94.1 dB | -82.3 dB | -83.2 dB |
-| ss_cold | 300 kHz | -72.4 dB | -65.8 dB | -66.1 dB |
-| ss_hot | 40 kHz | -86.3 dB | -81.9 dB | -81.5 dB |
-| ss_hot | 300 kHz | -69.8 dB | -64.1 dB | -64.4 dB |
-| ff_cold | 40 kHz | -95.2 dB | -92.3 dB | -91.6 dB |
-| ff_cold | 300 kHz | -79.6 dB | -74.1 dB | -74.2 dB |
+| corner | burst | skew applied, rising / falling | DC | 2nd harmonic | 4th harmonic |
+|---|---|---|---|---|---|
+| tt | 40 kHz | -0.234 / +0.249 ns | -96.1 dB | -86.5 dB | -87.1 dB |
+| tt | 300 kHz | -0.234 / +0.249 ns | -76.1 dB | -69.8 dB | -70.0 dB |
+| ss_cold | 40 kHz | +0.288 / -0.294 ns | -83.2 dB | -79.8 dB | -79.2 dB |
+| ss_cold | 300 kHz | +0.288 / -0.294 ns | -67.3 dB | -61.8 dB | -62.0 dB |
+| ss_hot | 40 kHz | -0.668 / +0.677 ns | -89.5 dB | -80.2 dB | -80.7 dB |
+| ss_hot | 300 kHz | -0.668 / +0.677 ns | -69.7 dB | -63.4 dB | -63.7 dB |
+| ff_cold | 40 kHz | -0.348 / +0.360 ns | -105.9 dB | -91.3 dB | -92.5 dB |
+| ff_cold | 300 kHz | -0.348 / +0.360 ns | -82.0 dB | -75.1 dB | -75.4 dB |
 
-With no mismatch applied the even-order content stays below -110 dB, so the core's channel
-delay difference sets these figures.
+In the first `make longburst` run, with no mismatch applied, the even-order content stayed below
+-110 dB, so the applied skew and channel difference set these figures.
 
 ## 6 Layout
 

@@ -286,6 +286,11 @@ common centroid's benefit shows in no row and only its wiring does. Channel rows
 and the high-threshold PMOS (`signoff run signoff/core.toml`, extracted core, mean / 3 sigma):
 rising -0.000 / 0.314 ns at tt, -0.001 / 0.628 ns at ss_cold and +0.002 / 0.187 ns at ff_cold,
 falling within 0.082 ns, against 1 ns.
+In the clean-clone CI run of the commit that set the bench's 1.8 V pin drivers back to standard
+threshold, the only change to the coredelay deck since, the same rows read +0.010 / 0.367 ns at
+tt, +0.045 / 0.738 ns at ss_cold and +0.009 / 0.215 ns at ff_cold, falling within 0.097 ns. The
+two drivers that feed req_a and req_b are kit devices with mismatch of their own, so the rows
+carry their difference too.
 
 ## 9 Crossings outside the locked corners
 
@@ -421,6 +426,17 @@ and 0.52 Ohm with the ballast terminals and diffusion contacts), worked out by h
 drawn geometry and the kit's sheet resistances, which costs the swing about 0.007 V a branch.
 A finger's gate is about 4.8 kOhm end to end and 0.40 kOhm effective for the mean delay, about
 30 ps of finger delay at tt and the same within about 1 % for both devices.
+
+**Mean skew with the drawn legs.** In the clean-clone CI run with both legs extracted the skew
+is mostly a mean per corner (rising -0.16, +0.20, -0.55 and -0.29 ns at tt, ss_cold, ss_hot and
+ff_cold, falling the same with the opposite sign) with 3 sigma of 0.06 to 0.13 ns about it, where
+the sign-off run before the legs and the cross-quad were drawn had means within 0.37 ns.
+Opposite signs on the two edges are what a common mode away from vdd/2 at the crossing gives.
+The skew bench's cm_rise_v of sample 1 at 300 kHz sits 5.8, -6.4, 13.8 and 14.2 mV from vdd/2 at
+the four corners, and the sign of the mean follows it at every corner, about 0.02 to 0.04 ns a
+millivolt. At the three corners of the block row the branch ratio (0.996, 1.006 and 0.991,
+pull-up over pull-down) points the same way. The finger counts and the ballast split were not
+varied to move it. The worst bound, 0.68 ns, is within the specification's 5 ns and its 2 ns stretch.
 
 **Current density.** The only current-density rules under the kit's folder are in the
 sky130_fd_sc_hd technology LEF, in its LAYER sections, at 90 C junction temperature: 2.8 mA/um
