@@ -16,6 +16,8 @@ Ven   en_in   0 pwl(0 0 {2.75 * period} 0 {2.75 * period + 2n} {vddl}
 +                   {10.75 * period} {vddl} {10.75 * period + 2n} 0)
 Vpd   pd_in   0 0
 Vtest test_in 0 0
+Vlsn  listen_in 0 0
+Vdmp  damped_in 0 0
 
 .save v(outp) v(outn) v(vdd)
 .tran 10n {12 * period + 0.8m} 0 {period / 50}

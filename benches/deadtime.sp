@@ -15,6 +15,8 @@ Ven   en_in   0 pwl(0 0 {2.75 * period} 0 {2.75 * period + 2n} {vddl}
 +                   {5.75 * period} {vddl} {5.75 * period + 2n} 0)
 Vpd   pd_in   0 0
 Vtest test_in 0 0
+Vlsn  listen_in 0 0
+Vdmp  damped_in 0 0
 
 .save v(xdut.gpa) v(xdut.gna) v(xdut.gpb) v(xdut.gnb) v(xdut.xcore.phase18_a) v(xdut.xcore.phase18_b) v(vdd) v(vddl)
 .tran 1n {8.6 * period} 0 20n

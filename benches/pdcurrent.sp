@@ -15,6 +15,8 @@ Vlogic  vddl 0 {vddl}
 Ven   en_in   0 pwl(0 0 {2.75 * period} 0 {2.75 * period + 2n} {vddl})
 Vpd   pd_in   0 pwl(0 0 {0.05 * period} 0 {0.05 * period + 2n} {vddl})
 Vtest test_in 0 0
+Vlsn  listen_in 0 0
+Vdmp  damped_in 0 0
 
 .save i(vsupply)
 .tran 5n 20u 0 100n

@@ -18,6 +18,8 @@ Ven   en_in   0 pwl(0 0 {2.75 * period} 0 {2.75 * period + 2n} {vddl}
 +                   {10.75 * period} {vddl} {10.75 * period + 2n} 0)
 Vpd   pd_in   0 pwl(0 0 {pd_at * period} 0 {pd_at * period + 2n} {vddl})
 Vtest test_in 0 0
+Vlsn  listen_in 0 0
+Vdmp  damped_in 0 0
 
 * After pd the bridge sits within millivolts of ground on its bleeds while the
 * clock runs on. With the default 1 pA current tolerance the step collapsed at

@@ -14,6 +14,8 @@ Vlogic  vddl 0 pwl(0 {vddl} 50u {vddl} 550u 0 1.05m {vddl} 1.1m {vddl} 1.15m 0 1
 Ven   en_in   0 pwl(0 0 {2.75 * period} 0 {2.75 * period + 2n} {vddl})
 Vpd   pd_in   0 0
 Vtest test_in 0 0
+Vlsn  listen_in 0 0
+Vdmp  damped_in 0 0
 
 .save v(xdut.gpa) v(xdut.gna) v(xdut.gpb) v(xdut.gnb) v(vdd) i(vsupply)
 .tran 10n 1.6m 0 {period / 20}

@@ -9,6 +9,8 @@ module shadrv_ctrl (
   input  logic       pd,
   input  logic       test,
   input  logic       rst_n,
+  input  logic       listen,
+  input  logic       damped,
   input  logic       sense_a,
   input  logic       sense_b,
   output logic       req_a,
@@ -27,8 +29,9 @@ module shadrv_ctrl (
 
   // pd and test clear the burst machine asynchronously, so the bridge returns
   // to the brake state even with the clock stopped. Every flop's input equals
-  // its cleared value while idle with en low, so a clear released near a clock
-  // edge cannot upset the machine. The sequencer is held clear outside test
+  // its cleared value while idle with en low, except the brake hold count,
+  // so a clear released near a clock edge can at worst delay the release of
+  // leg A into listen by one clock. The sequencer is held clear outside test
   // mode and under pd, so every entry to test mode starts it afresh.
   logic burst_clear_n;
   logic sequence_clear_n;
@@ -73,6 +76,43 @@ module shadrv_ctrl (
   end
 
   // --------------------------------------------------------------------------
+  // Brake hold before listen
+  // --------------------------------------------------------------------------
+
+  // Released while the transducer still rings, leg A would swing past the
+  // drain junctions, so the brake is held for a fixed count of clocks after
+  // every burst end and every release of the clear before listen may release
+  // leg A. damped selects the short count, for a burst whose ring the bench
+  // has already driven out.
+  localparam int HOLD_CLOCKS        = 32;
+  localparam int HOLD_CLOCKS_DAMPED = 4;
+
+  logic [5:0] hold_count;
+  logic [5:0] hold_count_next;
+  logic       hold_done;
+  logic       listen_next;
+  logic       listening;
+
+  always_comb begin
+    if (state != IDLE || state_next != IDLE) hold_count_next = '0;
+    else if (hold_count == 6'(HOLD_CLOCKS))   hold_count_next = hold_count;
+    else                                      hold_count_next = hold_count + 6'd1;
+  end
+
+  assign hold_done   = hold_count_next >= (damped ? 6'(HOLD_CLOCKS_DAMPED) : 6'(HOLD_CLOCKS));
+  assign listen_next = state_next == IDLE && listen && hold_done;
+
+  always_ff @(posedge clk or negedge burst_clear_n) begin
+    if (!burst_clear_n) begin
+      hold_count <= '0;
+      listening  <= 1'b0;
+    end else begin
+      hold_count <= hold_count_next;
+      listening  <= listen_next;
+    end
+  end
+
+  // --------------------------------------------------------------------------
   // Levels taken at each edge
   // --------------------------------------------------------------------------
 
@@ -81,20 +121,24 @@ module shadrv_ctrl (
   // does the brake short both legs. Braking at once would push leg A about
   // vdd/2 below ground.
   //
+  // Listen raises req_a with the pull-ups masked and the brake released, so
+  // leg B stays on its pull-down through phase a while both devices of leg A
+  // are off. No control line is added for it.
+  //
   // order: req_a, req_b, enable_p, release (brake inverted, so a clear brakes), bleed
   logic [4:0] rise_level;
   logic [4:0] fall_level;
 
-  assign rise_level = {state_next == RUN,
+  assign rise_level = {state_next == RUN || listen_next,
                        state_next == STOP,
                        state_next == RUN,
-                       state_next == RUN || state_next == STOP,
+                       state_next == RUN || state_next == STOP || listen_next,
                        state_next == STOP};
 
-  assign fall_level = {1'b0,
+  assign fall_level = {listening,
                        state == RUN || state == STOP,
                        state == ARM || state == RUN,
-                       state == ARM || state == RUN,
+                       state == ARM || state == RUN || listening,
                        state == STOP};
 
   // --------------------------------------------------------------------------

@@ -2,8 +2,9 @@
 * closedloop.spice             whole circuit under its control logic
 * ============================================================================
 * Needs the parameter fburst, the supplies Vsupply (vdd) and Vlogic (vddl),
-* and bench sources on nodes en_in, pd_in and test_in. Rising clock edges
-* fall at (k + 1) periods, and en changes only in a low half.
+* and bench sources on nodes en_in, pd_in, test_in, listen_in and damped_in.
+* Rising clock edges fall at (k + 1) periods, and en changes only in a low
+* half.
 
 .include $ROOT/benches/lib/bvd.spice
 

@@ -6,18 +6,18 @@
 * tester never see an ideal edge. The outputs follow vddl, as the logic's own
 * would.
 
-.subckt ctrl clk en pd test rst_n sense_a sense_b req_a req_b enable_p enable_n brake bleed
+.subckt ctrl clk en pd test rst_n listen damped sense_a sense_b req_a req_b enable_p enable_n brake bleed
 + sig9 sig8 sig7 sig6 sig5 sig4 sig3 sig2 sig1 sig0 done vddl vss
 
 .model ctrl_in  adc_bridge(in_low=0.9 in_high=0.9)
 .model ctrl_out dac_bridge(out_low=0 out_high=1.8 t_rise=0.2n t_fall=0.2n)
 .model ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/shadrv_ctrl.vvp"]
 
-Ain  [clk en pd test rst_n sense_a sense_b]
-+    [d_clk d_en d_pd d_test d_rst_n d_sense_a d_sense_b] ctrl_in
+Ain  [clk en pd test rst_n listen damped sense_a sense_b]
++    [d_clk d_en d_pd d_test d_rst_n d_listen d_damped d_sense_a d_sense_b] ctrl_in
 
 * outputs in port order, buses most significant bit first
-Artl [d_clk d_en d_pd d_test d_rst_n d_sense_a d_sense_b]
+Artl [d_clk d_en d_pd d_test d_rst_n d_listen d_damped d_sense_a d_sense_b]
 +    [d_req_a d_req_b d_enable_p d_enable_n d_brake d_bleed
 +     d_sig9 d_sig8 d_sig7 d_sig6 d_sig5 d_sig4 d_sig3 d_sig2 d_sig1 d_sig0 d_done] ctrl_rtl
 

@@ -1,8 +1,8 @@
 * ============================================================================
 * pins.spice                   clock, clear and pin drivers around the logic
 * ============================================================================
-* Needs the parameter period and bench sources on nodes en_in, pd_in and
-* test_in. Rising clock edges fall at (k + 1) periods.
+* Needs the parameter period and bench sources on nodes en_in, pd_in,
+* test_in, listen_in and damped_in. Rising clock edges fall at (k + 1) periods.
 
 .include $ROOT/benches/lib/drv18.spice
 .include $ROOT/benches/lib/ctrl.spice
@@ -24,9 +24,11 @@ Xden  en_in   en    vpins 0 drv18
 Xdpd  pd_in   pd    vpins 0 drv18
 Xdtst test_in test  vpins 0 drv18
 Xdrst rst_in  rst_n vpins 0 drv18
+Xdlsn listen_in listen vpins 0 drv18
+Xddmp damped_in damped vpins 0 drv18
 
 * logic and driver
-Xctrl clk en pd test rst_n sense_a sense_b req_a req_b enable_p enable_n brake bleed
+Xctrl clk en pd test rst_n listen damped sense_a sense_b req_a req_b enable_p enable_n brake bleed
 + sig9 sig8 sig7 sig6 sig5 sig4 sig3 sig2 sig1 sig0 done vddl 0 ctrl
 Xdut  req_a req_b enable_p enable_n brake bleed sense_a sense_b outp outn vdd vddl 0 shadrv
 

@@ -13,6 +13,8 @@
 
 Ven   en_in   0 0
 Vpd   pd_in   0 0
+Vlsn  listen_in 0 0
+Vdmp  damped_in 0 0
 
 .include $ROOT/benches/lib/pins.spice
 
