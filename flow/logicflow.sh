@@ -76,7 +76,8 @@ SLOW_LIB=$slow_lib SLOW_HOT_LIB=$slow_hot_lib FAST_LIB=$fast_lib \
 setup=$(sed -n 's/^setup_slack_ns = \(-\?[0-9.]\+\)$/\1/p' "$work/figures.log")
 hold=$(sed -n 's/^hold_slack_ns = \(-\?[0-9.]\+\)$/\1/p' "$work/figures.log")
 antenna=$(sed -n 's/^antenna_nets = \([0-9]\+\)$/\1/p' "$work/figures.log")
-if [[ -z "$setup" || -z "$hold" || -z "$antenna" ]]; then
+margin=$(sed -n 's/^mask_margin_ns = \(-\?[0-9.]\+\)$/\1/p' "$work/figures.log")
+if [[ -z "$setup" || -z "$hold" || -z "$antenna" || -z "$margin" ]]; then
   echo "logicflow: a figure is missing, log in $work/figures.log" >&2
   exit 1
 fi
@@ -86,3 +87,5 @@ echo "hold_slack_ns = $hold"
 echo "drc_errors = $drc"
 echo "antenna_nets = $antenna"
 echo "route_violations = $((drc + antenna))"
+sed -n 's/^mask margin least at /reset mask margin least at /p' "$work/figures.log"
+echo "mask_margin_ns = $margin"

@@ -30,7 +30,7 @@ set_timing_derate -late  1.05
 
 # Burst and mode inputs come from the chip's 1.8 V logic through a buffer. The
 # sense inputs come from the sense blocks' small inverter back to vddl.
-set logic_inputs [get_ports {clk en pd test rst_n}]
+set logic_inputs [get_ports {clk en pd test rst_n listen damped}]
 set sense_inputs [get_ports {sense_a sense_b}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X $logic_inputs
@@ -44,9 +44,12 @@ set_load 0.05 [all_outputs]
 # Inputs
 # ----------------------------------------------------------------------------
 
-# en changes while clk is low and is steady 100 ns before the rising edge.
-set_input_delay -clock clk -clock_fall -max [expr {0.4 * $period}] [get_ports en]
-set_input_delay -clock clk -clock_fall -min 0.0                    [get_ports en]
+# en, listen and damped change while clk is low and are steady 100 ns before
+# the rising edge.
+set mode_inputs [get_ports {en listen damped}]
+
+set_input_delay -clock clk -clock_fall -max [expr {0.4 * $period}] $mode_inputs
+set_input_delay -clock clk -clock_fall -min 0.0                    $mode_inputs
 
 # A sense bit settles through the output stage and the comparator within
 # 300 ns of the edge that changed the bridge, and is latched half a clock

@@ -4,14 +4,18 @@
 
 import argparse
 import csv
+import math
 import os
+import re
+import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 from meas.waves import MeasureError
 
 from . import measure
-from .bench import BenchError, run_model
+from .bench import MODEL_SECONDS, ROOT, BenchError, run_model
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 FREQUENCIES = [40e3, 300e3]
@@ -19,6 +23,16 @@ SKEW_REPORT = os.path.join("build", "signoff", "shadrv", "spec", "values.csv")
 CHANNEL_REPORT = os.path.join("build", "signoff", "core", "spec", "values.csv")
 SETTLED_CYCLES = 100
 PROBE = 0.01
+
+SIGNOFF_CONFIG = os.path.join("signoff", "shadrv.toml")
+BLIND_FIGURES = {"brake": "damp.blind_brake_us", "damped": "damp.blind_damped_us"}
+LISTEN_SOURCES = [os.path.join(ROOT, "rtl", "shadrv_ctrl.sv"),
+                  os.path.join(ROOT, "model", "shadrv_model.sv"),
+                  os.path.join(ROOT, "model", "shadrv_listen_tb.sv")]
+BURST_CYCLES = 8
+HOLD_CLOCKS = {"brake": 32, "damped": 4}
+LISTEN_CLOCKS = 32
+SAMPLES_PER_PERIOD = 200
 
 
 # ----------------------------------------------------------------------------
@@ -38,6 +52,11 @@ def worst_bounds(path, rows):
             if key not in found or abs(value) > abs(found[key][0]):
                 found[key] = (value, entry.get("netlist", ""))
     return found
+
+
+def damping_pair(text):
+    frequency, length = text.split("=")
+    return float(frequency), float(length) * 1e-6
 
 
 def pair(text):
@@ -170,6 +189,131 @@ def corner_run(corner, source, skew, channel, out, cycles):
     return corner, changes, reached, results
 
 
+# ----------------------------------------------------------------------------
+# Blind time in listen, braked and damped
+# ----------------------------------------------------------------------------
+
+def damping_length(frequency, values, cycles=BURST_CYCLES):
+    """Inverted drive that brings the motional ring of a burst to zero, in s.
+
+    A burst of cycles builds 1 - exp(-cycles / (f tau)) of the steady amplitude,
+    with tau = 2 Lm / Rm, and anti-phase drive takes it through zero after
+    tau ln(1 + built). The stop edge must end a low half of the inverted clock,
+    so a length that ends in a high half is cut back to the end of the low
+    half before it.
+    """
+    lm = values["bvd_lm_40k_mh" if frequency < 100e3 else "bvd_lm_300k_mh"] * 1e-3
+    rm = values["bvd_rm_kohm"] * 1e3
+    tau = 2 * lm / rm
+    built = 1 - math.exp(-cycles / (frequency * tau))
+    length = tau * math.log(1 + built)
+    period = 1 / frequency
+    whole = math.floor(length / period)
+    remainder = length - whole * period
+    if remainder <= 0:
+        whole, remainder = whole - 1, period / 2
+    remainder = min(remainder, period / 2)
+    if whole < 0:
+        raise BenchError(f"no damping length at {frequency:g} Hz")
+    return whole * period + remainder
+
+
+def run_listen(folder, params_path, record, load, frequency, damping, case):
+    """One 8-cycle burst with listen held high, into the count and listen."""
+    folder, params_path, record = (os.path.abspath(path) for path in (folder, params_path, record))
+    image = os.path.join(folder, "shadrv_listen_tb.vvp")
+    if not os.path.exists(image):
+        result = subprocess.run(["iverilog", "-g2012", "-o", image] + LISTEN_SOURCES,
+                                capture_output=True, text=True)
+        if result.returncode != 0:
+            raise BenchError(f"iverilog: {result.stderr.strip()}")
+    period_ns = 1e9 / frequency
+    listen_ns = (HOLD_CLOCKS[case] + 1 + LISTEN_CLOCKS) * period_ns
+    arguments = ["vvp", "-n", image, f"+model_params={params_path}", f"+model_load={load}",
+                 f"+fburst={frequency:.9g}", f"+cycles={BURST_CYCLES}",
+                 f"+damping_ns={damping * 1e9:.6f}", f"+listen_ns={listen_ns:.6f}",
+                 f"+sample_ns={period_ns / SAMPLES_PER_PERIOD:.6f}",
+                 f"+damped={int(case == 'damped')}", f"+record={record}"]
+    try:
+        result = subprocess.run(arguments, cwd=folder, capture_output=True, text=True,
+                                timeout=MODEL_SECONDS)
+    except subprocess.TimeoutExpired as expired:
+        raise BenchError(f"vvp: no result in {MODEL_SECONDS} s") from expired
+    if result.returncode != 0 or "FATAL" in result.stdout or "error" in result.stderr.lower():
+        raise BenchError(f"vvp: {(result.stdout + result.stderr).strip()}")
+    return measure.blind_time(measure.load(record, ["outp", "outn", "up_a", "up_b", "down_a"]))
+
+
+def blind_run(corner, source, out, damping):
+    folder = os.path.join(out, corner, "listen")
+    os.makedirs(folder, exist_ok=True)
+    values, _ = read_params(source)
+    results = []
+    for frequency in FREQUENCIES:
+        tag = f"{frequency / 1e3:g}k"
+        load = "bvd40" if frequency < 100e3 else "bvd300"
+        length = damping.get(frequency) or damping_length(frequency, values)
+        cases = {}
+        for case, inverted in (("brake", 0.0), ("damped", length)):
+            cases[case] = run_listen(folder, source, os.path.join(folder, f"{case}_{tag}.txt"),
+                                     load, frequency, inverted, case)
+        results.append((frequency, length, cases))
+    return corner, results
+
+
+def transistor_blind(config=SIGNOFF_CONFIG, report=SKEW_REPORT):
+    """Blind times at tt from the last sign-off report, by frequency and case,
+    and a sentence on where they came from or why there are none."""
+    with open(config, "rb") as handle:
+        rows = {entry["figure"]: entry["name"] for entry in tomllib.load(handle).get("spec", [])
+                if entry.get("figure") in BLIND_FIGURES.values()}
+    missing = [figure for figure in BLIND_FIGURES.values() if figure not in rows]
+    if missing:
+        return {}, f"no row of {config} takes {', '.join(missing)}"
+    if not os.path.exists(report):
+        return {}, f"no sign-off report at {report}"
+    found = {}
+    with open(report) as handle:
+        for entry in csv.DictReader(handle):
+            for case, figure in BLIND_FIGURES.items():
+                if entry["row"] != rows[figure] or entry["where"].split()[0].rstrip(",") != "tt":
+                    continue
+                match = re.search(r"fburst=([0-9.eE+-]+)", entry["where"])
+                if not match:
+                    raise BenchError(f"{report}: no fburst in '{entry['where']}' of {entry['row']}")
+                found[(float(match.group(1)), case)] = (float(entry["value"]), entry.get("netlist", ""))
+    if not found:
+        return {}, f"{report} holds no tt value of {', '.join(rows.values())}"
+    return found, f"{report}, rows {', '.join(rows[figure] for figure in BLIND_FIGURES.values())}"
+
+
+def print_blind(outcomes, transistors, source):
+    print(f"\nblind time in listen, last drive edge to outp within +-{measure.LISTEN_BAND:g} V "
+          f"(model; brake count {HOLD_CLOCKS['brake']}, damped count {HOLD_CLOCKS['damped']})")
+    print(f"{'corner':<8} {'kHz':>4} {'damping us':>10} {'brake us':>9} {'damped us':>9} "
+          f"{'release brake':>13} {'release damped':>14} {'peak damped mV':>14}")
+    for corner, results in outcomes:
+        for frequency, length, cases in results:
+            brake, damped = cases["brake"], cases["damped"]
+            print(f"{corner:<8} {frequency / 1e3:4.0f} {length * 1e6:10.3f} "
+                  f"{brake['blind'] * 1e6:9.1f} {damped['blind'] * 1e6:9.1f} "
+                  f"{(brake['release'] - brake['last_edge']) * 1e6:13.1f} "
+                  f"{(damped['release'] - damped['last_edge']) * 1e6:14.1f} "
+                  f"{damped['peak'] * 1e3:14.1f}")
+    if not transistors:
+        print(f"transistors at tt: none ({source})")
+        return
+    for frequency in FREQUENCIES:
+        cells = []
+        for case in ("brake", "damped"):
+            value = transistors.get((frequency, case))
+            cells.append(f"{value[0]:9.1f}" if value else f"{'absent':>9}")
+        netlist = next((value[1] for key, value in transistors.items() if key[0] == frequency), "")
+        print(f"{'tt spice':<8} {frequency / 1e3:4.0f} {'':>10} {cells[0]} {cells[1]}   "
+              f"{netlist}")
+    print(f"transistors from {source}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.longburst")
     parser.add_argument("--params", required=True,
@@ -184,6 +328,8 @@ def main(argv=None):
                         help="CORNER=RISE,FALL in ns, core channel A less B")
     parser.add_argument("--nominal", action="store_true",
                         help="no mismatch, the characterised legs alone")
+    parser.add_argument("--damping", action="append", default=[], type=damping_pair,
+                        help="HZ=US, inverted drive before the stop edge (default: from the load)")
     args = parser.parse_args(argv)
     corners = args.corner.split(",")
     if args.cycles <= SETTLED_CYCLES:
@@ -217,6 +363,14 @@ def main(argv=None):
         for frequency, content, fundamental in results:
             print(f"{corner:<8} {frequency / 1e3:4.0f} {reached[0]:+10.3f} {reached[1]:+10.3f} "
                   f"{fundamental:7.3f} {content[0]:7.1f} {content[2]:7.1f} {content[4]:7.1f}")
+
+    damping = dict(args.damping)
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        blind = list(pool.map(lambda corner: blind_run(
+            corner, os.path.join(args.params, corner, "model_params.txt"), args.out, damping),
+            corners))
+    transistors, source = transistor_blind()
+    print_blind(blind, transistors, source)
 
 
 if __name__ == "__main__":

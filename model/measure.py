@@ -298,3 +298,57 @@ def content_db(amplitudes):
         raise MeasureError("no fundamental")
     return {order: 20 * np.log10(max(amplitude, 1e-300) / fundamental)
             for order, amplitude in amplitudes.items() if order != 1}
+
+
+# ----------------------------------------------------------------------------
+# Blind time in listen
+# ----------------------------------------------------------------------------
+
+LISTEN_BAND = 0.1
+
+
+def blind_time(cols, band=LISTEN_BAND):
+    """Last drive edge, release of leg A into listen, and the time from that
+    edge until outp stays within band, from the model's branch conductions.
+
+    A drive edge is a pull-up reaching half conduction, as a pull-up gate
+    crossing vdd/2 on transistors. The release is leg A's pull-down falling
+    through half conduction, after which leg A must stay undriven, and outp
+    must then stay within band over at least the last quarter of the record.
+    """
+    missing = [name for name in ("time", "outp", "up_a", "up_b", "down_a") if name not in cols]
+    if missing:
+        raise MeasureError(f"no {', '.join(missing)} in the record")
+    time, outp = cols["time"], cols["outp"]
+    releases = crossings(time, cols["down_a"], 0.5, "fall")
+    if len(releases) == 0:
+        raise MeasureError("leg A is never released")
+    release = float(releases[-1])
+
+    edges = np.concatenate([crossings(time, cols[name], 0.5, "rise") for name in ("up_a", "up_b")])
+    if len(edges) == 0 or edges.min() >= release:
+        raise MeasureError(f"no drive edge before the release at {release * NS:g} ns")
+    if edges.max() > release:
+        raise MeasureError(f"a pull-up turns on at {edges.max() * NS:g} ns, after the release")
+    last_edge = float(edges.max())
+
+    after = time > release
+    if np.any(cols["down_a"][after] >= 0.5) or np.any(cols["up_a"][after] > 0):
+        raise MeasureError("leg A is driven again after its release")
+
+    outside = np.nonzero(after & (np.abs(outp) > band))[0]
+    settle = release
+    if len(outside):
+        last = outside[-1]
+        if last == len(time) - 1:
+            raise MeasureError(f"outp is outside +-{band:g} V at the end of the record")
+        v0, v1 = abs(outp[last]), abs(outp[last + 1])
+        settle = float(time[last] + (v0 - band) * (time[last + 1] - time[last]) / (v0 - v1))
+    stop = float(time[-1])
+    if settle > release + 0.75 * (stop - release):
+        raise MeasureError(f"outp settles at {settle * NS:g} ns, within the last quarter "
+                           f"of listen ({release * NS:g} to {stop * NS:g} ns)")
+
+    listening = time >= release
+    return {"last_edge": last_edge, "release": release, "settle": settle,
+            "blind": settle - last_edge, "peak": float(np.max(np.abs(outp[listening])))}

@@ -11,7 +11,8 @@ import pytest
 from meas.waves import MeasureError
 from model import measure
 from model.bench import BenchError, run_model, spice_number, wire_loads, write_params
-from model.longburst import channel_nominal, worst_bounds
+from model.longburst import (channel_nominal, damping_length, read_params, run_listen,
+                             transistor_blind, worst_bounds)
 
 VDD, VDDL = 5.0, 1.8
 NS = 1e-9
@@ -398,6 +399,126 @@ def test_harmonics_outside_record_or_no_fundamental_fails():
 
 
 # ----------------------------------------------------------------------------
+# Blind time in listen
+# ----------------------------------------------------------------------------
+
+US = 1e-6
+
+
+def listen_record(drive_a=(10, 30), drive_b=(20, 40), release=60, ring=(), stop=400):
+    """Pull-ups turning on at the given times (us), leg A released at release,
+    and outp pulses given as (start, end, level) in us and V."""
+    time = np.arange(0, stop, 0.01) * US
+    ramp = 0.05 * US
+
+    def pulses(starts):
+        value = np.zeros_like(time)
+        for start in starts:
+            value += levels(time, centred([start * US, (start + 5) * US], ramp), 0, 1, ramp)
+        return value
+
+    outp = np.zeros_like(time)
+    for start, end, level in ring:
+        outp += levels(time, centred([start * US, end * US], 1e-3 * US), 0, level, 1e-3 * US)
+    return {"time": time, "outp": outp, "outn": np.zeros_like(time),
+            "up_a": pulses(drive_a), "up_b": pulses(drive_b),
+            "down_a": levels(time, centred([release * US], ramp), 1, 0, ramp)}
+
+
+def test_blind_time_runs_from_the_last_drive_edge_to_the_settled_leg():
+    figures = measure.blind_time(listen_record(ring=[(80, 200, 0.3)]))
+    assert figures["last_edge"] == pytest.approx(40 * US, abs=0.002 * US)
+    assert figures["release"] == pytest.approx(60 * US, abs=0.002 * US)
+    assert figures["settle"] == pytest.approx(200 * US, abs=0.01 * US)
+    assert figures["blind"] == pytest.approx(160 * US, abs=0.01 * US)
+    assert figures["peak"] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("drive_a, drive_b, last", [((10, 45), (20, 40), 45),
+                                                    ((10, 30), (20, 48), 48)])
+def test_blind_time_takes_the_later_leg_either_way(drive_a, drive_b, last):
+    figures = measure.blind_time(listen_record(drive_a, drive_b, ring=[(80, 200, 0.3)]))
+    assert figures["last_edge"] == pytest.approx(last * US, abs=0.002 * US)
+    assert figures["blind"] == pytest.approx((200 - last) * US, abs=0.01 * US)
+
+
+@pytest.mark.parametrize("ring, settle", [([(80, 200, 0.3), (210, 250, 0.15)], 250),
+                                          ([(80, 200, 0.15), (210, 250, 0.3)], 250),
+                                          ([(80, 200, -0.3), (210, 250, 0.08)], 200),
+                                          ([(20, 50, 0.5)], 60)])
+def test_blind_time_takes_the_last_excursion_of_either_sign_in_listen(ring, settle):
+    figures = measure.blind_time(listen_record(ring=ring))
+    assert figures["settle"] == pytest.approx(settle * US, abs=0.01 * US)
+
+
+def test_blind_time_interpolates_the_band_crossing():
+    record = listen_record()
+    record["outp"] = np.where(record["time"] > 60 * US,
+                              0.4 * np.exp(-(record["time"] - 60 * US) / (50 * US)), 0.0)
+    figures = measure.blind_time(record)
+    assert figures["settle"] == pytest.approx((60 + 50 * math.log(4)) * US, abs=0.02 * US)
+
+
+@pytest.mark.parametrize("change", ["no release", "driven again", "no drive", "edge after",
+                                    "not settled", "late settle", "missing"])
+def test_blind_time_garbled_records_fail(tmp_path, change):
+    record = listen_record(ring=[(80, 200, 0.3)])
+    if change == "no release":
+        record["down_a"] = np.ones_like(record["time"])
+    elif change == "driven again":
+        record["down_a"] = np.where(record["time"] > 300 * US, 1.0, record["down_a"])
+    elif change == "no drive":
+        record["up_a"] = record["up_b"] = np.zeros_like(record["time"])
+    elif change == "edge after":
+        record = listen_record(drive_b=(20, 70), ring=[(80, 200, 0.3)])
+    elif change == "not settled":
+        record = listen_record(ring=[(80, 400, 0.3)])
+    elif change == "late settle":
+        record = listen_record(ring=[(80, 350, 0.3)])
+    else:
+        path = write_columns(tmp_path / "r.txt", {name: value for name, value in record.items()
+                                                 if name != "down_a"})
+        record = measure.load(path, ["outp"])
+    with pytest.raises(MeasureError):
+        measure.blind_time(record)
+
+
+def test_damping_length_follows_the_load():
+    values, _ = read_params(PARAMS_TT)
+    # tau ln(2 - exp(-8 / (f tau))): 158 us ln 1.718 at 40 kHz, and at 300 kHz
+    # 2.81 us ln 2 = 1.95 us ends in a high half, so the low half before it
+    assert damping_length(40e3, values) == pytest.approx(85.50 * US, abs=0.01 * US)
+    assert damping_length(300e3, values) == pytest.approx(1e-6 / 0.6, rel=1e-9)
+    values["bvd_rm_kohm"] = 4.0
+    assert damping_length(40e3, values) == pytest.approx(
+        79e-6 * math.log(2 - math.exp(-8 / (40e3 * 79e-6))), abs=0.01 * US)
+
+
+def test_transistor_blind_reads_the_damp_rows(tmp_path):
+    config = tmp_path / "c.toml"
+    report = tmp_path / "values.csv"
+    config.write_text('[[spec]]\nname = "blind_brake"\nfigure = "damp.blind_brake_us"\n'
+                      '[[spec]]\nname = "blind_damped"\nfigure = "damp.blind_damped_us"\n')
+    report.write_text("row,where,value,unit,netlist\n"
+                      'blind_brake,"tt fburst=40000.0",850.5,us,layout\n'
+                      'blind_damped,"tt fburst=40000.0",300.25,us,layout\n'
+                      'blind_damped,"ss_hot fburst=40000.0",310,us,layout\n'
+                      'blind_damped,"tt fburst=300000.0",21,us,layout\n')
+    found, source = transistor_blind(str(config), str(report))
+    assert found == {(40e3, "brake"): (850.5, "layout"), (40e3, "damped"): (300.25, "layout"),
+                     (300e3, "damped"): (21.0, "layout")}
+    assert str(report) in source
+
+    report.write_text("row,where,value,unit,netlist\nblind_brake,tt,850.5,us,layout\n")
+    with pytest.raises(BenchError):
+        transistor_blind(str(config), str(report))
+    assert transistor_blind(str(config), str(tmp_path / "absent.csv"))[0] == {}
+    config.write_text('[[spec]]\nname = "blind_brake"\nfigure = "damp.blind_brake_us"\n')
+    found, source = transistor_blind(str(config), str(report))
+    assert found == {} and "damp.blind_damped_us" in source
+
+
+# ----------------------------------------------------------------------------
 # Bench helpers
 # ----------------------------------------------------------------------------
 
@@ -472,3 +593,31 @@ def test_model_without_a_parameter_fails(tmp_path):
     with pytest.raises(BenchError):
         run_model(str(tmp_path), str(tmp_path / "absent.txt"), str(tmp_path / "m.txt"),
                   "bvd300", 300e3, 2000, 2)
+
+
+# ----------------------------------------------------------------------------
+# Listen through the logic and the model
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, damping, release_clocks", [("brake", 0.0, 33.5),
+                                                            ("damped", 0.0, 5.5),
+                                                            ("damped", 4.0e-6, 5.2)])
+def test_model_releases_leg_a_after_the_count(tmp_path, case, damping, release_clocks):
+    """The last pull-up turns on half a clock before the stop edge, or damped
+    for 4 us at the start of the low half cut to 0.667 us (0.2 clock), and leg A
+    is released at the count's last rising edge after the edge that ends the drain."""
+    period = 1 / 300e3
+    figures = run_listen(str(tmp_path), PARAMS_TT, str(tmp_path / "listen.txt"), "bvd300",
+                         300e3, damping, case)
+    assert figures["release"] - figures["last_edge"] == pytest.approx(
+        release_clocks * period, abs=0.05e-6)
+    record = measure.load(tmp_path / "listen.txt", ["outp", "outn", "up_b", "down_a"])
+    listening = record["time"] > figures["release"] + 0.1e-6
+    assert 0 < np.max(np.abs(record["outp"][listening])) < 0.05
+    assert np.max(np.abs(record["outn"][listening])) < 0.1 * np.max(np.abs(record["outp"][listening]))
+
+
+def test_model_refuses_a_stop_edge_in_a_high_half(tmp_path):
+    with pytest.raises(BenchError):
+        run_listen(str(tmp_path), PARAMS_TT, str(tmp_path / "listen.txt"), "bvd300",
+                   300e3, 2.5e-6, "damped")

@@ -18,6 +18,7 @@ iverilog -g2012 -o "$work/logicbench.vvp" \
 # part, load, extra plusargs
 parts=(
   "burst bvd300 +fburst=300e3"
+  "listen bvd40 +fburst=40e3"
   "test tester"
 )
 

@@ -20,6 +20,8 @@ module logicbench;
   logic       pd;
   logic       test;
   logic       rst_n;
+  logic       listen;
+  logic       damped;
 
   logic       req_a;
   logic       req_b;
@@ -42,6 +44,8 @@ module logicbench;
     .pd       (pd),
     .test     (test),
     .rst_n    (rst_n),
+    .listen   (listen),
+    .damped   (damped),
     .sense_a  (sense_a),
     .sense_b  (sense_b),
     .req_a    (req_a),
@@ -339,6 +343,124 @@ module logicbench;
   endtask
 
   // --------------------------------------------------------------------------
+  // Listen
+  // --------------------------------------------------------------------------
+
+  // Listen holds leg B on its pull-down through phase a and turns off both
+  // devices and the bleed of leg A, which then floats on the transducer and
+  // its hold capacitor and shows what is left of the ring. The model's own
+  // branch conductions are read to tell a floating leg from a held one.
+  localparam int HOLD_CLOCKS = 32;
+  localparam int UP_A = 0, DOWN_A = 1, UP_B = 2, DOWN_B = 3, BLEED = 4;
+
+  function automatic bit leg_a_floats();
+    real now;
+    now = $realtime;
+    return driver.conduction(UP_A, now) == 0.0 && driver.conduction(DOWN_A, now) == 0.0
+        && driver.conduction(UP_B, now) == 0.0 && driver.conduction(DOWN_B, now) == 1.0
+        && driver.conduction(BLEED, now) == 0.0;
+  endfunction
+
+  function automatic logic [5:0] bridge();
+    return {req_a, req_b, enable_p, enable_n, brake, bleed};
+  endfunction
+
+  // From the reference edge (the rising edge that ends the drain, or the
+  // release of a clear) the brake holds both legs low through edge
+  // HOLD_CLOCKS - 1, and leg A is released at edge HOLD_CLOCKS. seen edges
+  // have passed already.
+  task automatic hold_then_release(input string name, input int seen);
+    for (int count = seen + 1; count < HOLD_CLOCKS; count++) begin
+      @(posedge clk);
+      #(SETTLE);
+      check(bridge() === 6'b000110,
+            $sformatf("%s, edge %0d: bridge %b, expected the brake", name, count, bridge()));
+    end
+    check(outp < 0.05 * vdd && outp > -0.05 * vdd && outn < 0.05 * vdd && outn > -0.05 * vdd,
+          $sformatf("%s: braked legs at %.3f V and %.3f V before the release", name, outp, outn));
+    @(posedge clk);
+    #(SETTLE);
+    check(bridge() === 6'b100100,
+          $sformatf("%s, edge %0d: bridge %b, expected listen", name, HOLD_CLOCKS, bridge()));
+    #(100.0);
+    check(leg_a_floats(), $sformatf("%s: leg A driven or leg B released in listen", name));
+  endtask
+
+  task automatic listen_part(input real fburst);
+    realtime ring;
+    int      first;
+
+    period  = 1.0e9 / fburst;
+    quarter = period / 4.0;
+    ring    = 10.0 * period;
+
+    // listen held through an 8-cycle burst
+    in_low_phase();
+    clear_extremes();
+    first = cycles;
+    listen = 1'b1;
+    en = 1'b1;
+    repeat (8) @(posedge clk);
+    in_low_phase();
+    en = 1'b0;
+    repeat (2) @(posedge clk);
+    @(posedge clk);
+    hold_then_release("listen burst", 0);
+    check(cycles - first == 8, $sformatf("listen burst: %0d cycles, expected 8", cycles - first));
+
+    // Leg A follows the motional ring left after the brake, and leg B stays
+    // on its pull-down.
+    watch(1'b1);
+    #(4.0 * period);
+    check(leg_a_floats(), "listen: leg A driven or leg B released after four clocks");
+    check(leg_a_peak > 0.002 && leg_a_peak < 0.3,
+          $sformatf("listen: leg A rang at %.4f V, expected the braked ring's last few 10 mV",
+                    leg_a_peak));
+    check(leg_b_peak < 0.1 * leg_a_peak,
+          $sformatf("listen: leg B reached %.4f V against leg A's %.4f V", leg_b_peak, leg_a_peak));
+    watch(1'b0);
+    check_rails("listen burst");
+
+    // listen low brakes at the next rising edge, raised again releases at
+    // the next, because the count has run out
+    in_low_phase();
+    listen = 1'b0;
+    @(posedge clk);
+    #(SETTLE);
+    check(bridge() === 6'b000110, $sformatf("listen dropped: bridge %b", bridge()));
+    #(100.0);
+    check(!leg_a_floats() && driver.conduction(DOWN_A, $realtime) == 1.0,
+          "listen dropped: leg A not pulled down");
+    in_low_phase();
+    listen = 1'b1;
+    @(posedge clk);
+    #(SETTLE);
+    check(bridge() === 6'b100100, $sformatf("listen raised again: bridge %b", bridge()));
+
+    // pd in listen turns every device off and both bleeds on. Released, the
+    // count starts again.
+    in_low_phase();
+    pd = 1'b1;
+    #(SETTLE);
+    check(bridge() === 6'b000001, $sformatf("pd in listen: bridge %b", bridge()));
+    #(ring);
+    check(outp < 0.1 * vdd && outp > -0.1 * vdd && outn < 0.1 * vdd && outn > -0.1 * vdd,
+          $sformatf("pd in listen: legs at %.3f V and %.3f V", outp, outn));
+    in_low_phase();
+    pd = 1'b0;
+    #(SETTLE);
+    check(bridge() === 6'b000110, $sformatf("pd released in listen: bridge %b", bridge()));
+    hold_then_release("after pd in listen", 0);
+    check_rails("pd in listen");
+
+    // a burst from listen has whole cycles
+    burst(3, ring, "burst from listen");
+    
+    // the burst task returns ten clocks after the reference edge
+    hold_then_release("burst from listen", 10);
+  endtask
+
+  // --------------------------------------------------------------------------
   // Run
   // --------------------------------------------------------------------------
 
@@ -352,11 +474,13 @@ module logicbench;
     pd    = 1'b0;
     test  = 1'b0;
     rst_n = 1'b0;
+    listen = 1'b0;
+    damped = 1'b0;
     lowest  = 0.0;
     highest = 0.0;
 
     if (!$value$plusargs("part=%s", part))
-      $fatal(1, "logicbench: no +part=burst|test");
+      $fatal(1, "logicbench: no +part=burst|listen|test");
 
     repeat (2) @(posedge clk);
     in_low_phase();
@@ -366,6 +490,10 @@ module logicbench;
       if (!$value$plusargs("fburst=%f", fburst))
         $fatal(1, "logicbench: no +fburst=HZ");
       burst_part(fburst);
+    end else if (part == "listen") begin
+      if (!$value$plusargs("fburst=%f", fburst))
+        $fatal(1, "logicbench: no +fburst=HZ");
+      listen_part(fburst);
     end else if (part == "test") begin
       test_part();
     end else begin

@@ -11,16 +11,19 @@ module tb_reset;
 
   localparam realtime PERIOD  = 1000.0;
   localparam realtime SETTLE  = 10.0;
-  localparam int      MODES   = 4;
+  localparam int      MODES   = 7;
   localparam int      OUTPUTS = 17;
-  localparam int      CYCLES  = 16;
+  localparam int      CYCLES  = 40;
 
   function automatic string mode_name(input int mode);
     case (mode)
       0:       return "burst idle";
       1:       return "en high";
       2:       return "pd";
-      default: return "test";
+      3:       return "test";
+      4:       return "listen";
+      5:       return "listen damped";
+      default: return "damped";
     endcase
   endfunction
 
@@ -48,6 +51,8 @@ module tb_reset;
   logic [MODES-1:0] en;
   logic [MODES-1:0] pd;
   logic [MODES-1:0] test;
+  logic [MODES-1:0] listen;
+  logic [MODES-1:0] damped;
   logic             sense_a;
   logic             sense_b;
 
@@ -66,6 +71,8 @@ module tb_reset;
       .pd       (pd[mode]),
       .test     (test[mode]),
       .rst_n    (rst_n),
+      .listen   (listen[mode]),
+      .damped   (damped[mode]),
       .sense_a  (sense_a),
       .sense_b  (sense_b),
       .req_a    (outputs[mode*OUTPUTS+16]),
@@ -104,9 +111,11 @@ module tb_reset;
     // reset asserted with the clock stopped
     #1;
     rst_n   = 1'b0;
-    en      = 4'b0010;
-    pd      = 4'b0100;
-    test    = 4'b1000;
+    en      = 7'b0000010;
+    pd      = 7'b0000100;
+    test    = 7'b0001000;
+    listen  = 7'b0110000;
+    damped  = 7'b1100000;
     sense_a = 1'b1;
     sense_b = 1'b0;
     #(SETTLE);
@@ -121,8 +130,8 @@ module tb_reset;
     sample();
     rst_n = 1'b1;
 
-    // every half period after release, long enough for a burst and the whole
-    // test sequence
+    // every half period after release, long enough for a burst, the whole
+    // test sequence and the long brake count before listen
     repeat (CYCLES) begin
       @(posedge clk);
       #(SETTLE);
@@ -131,6 +140,13 @@ module tb_reset;
       #(SETTLE);
       sample();
     end
+
+    // Both listen modes must have released leg A by now, or the test has not
+    // reached the state that it names.
+    for (int mode = 4; mode <= 5; mode++)
+      if (outputs[mode*OUTPUTS+11 +: 6] !== 6'b100100)
+        $fatal(1, "mode %s: bridge %b, not in listen at the end", mode_name(mode),
+               outputs[mode*OUTPUTS+11 +: 6]);
 
     count = 0;
     for (int mode = 0; mode < MODES; mode++)

@@ -24,6 +24,8 @@ module tb_shadrv_ctrl;
   logic       pd;
   logic       test;
   logic       rst_n;
+  logic       listen;
+  logic       damped;
   logic       sense_a;
   logic       sense_b;
 
@@ -42,6 +44,8 @@ module tb_shadrv_ctrl;
     .pd       (pd),
     .test     (test),
     .rst_n    (rst_n),
+    .listen   (listen),
+    .damped   (damped),
     .sense_a  (sense_a),
     .sense_b  (sense_b),
     .req_a    (req_a),
@@ -109,6 +113,10 @@ module tb_shadrv_ctrl;
   localparam logic [5:0] LOW_LEVELS   = 6'b011100;
   localparam logic [5:0] DRAIN_LEVELS = 6'b010101;
   localparam logic [5:0] BRAKE_LEVELS = 6'b010111;
+  localparam logic [5:0] LISTEN_LEVELS = 6'b100100;
+
+  localparam int HOLD_CLOCKS        = 32;
+  localparam int HOLD_CLOCKS_DAMPED = 4;
 
   function automatic logic [5:0] bridge();
     return {req_a, req_b, enable_p, enable_n, brake, bleed};
@@ -199,6 +207,25 @@ module tb_shadrv_ctrl;
   int bleed_falls = 0;
 
   always @(negedge bleed) bleed_falls++;
+
+  // Leg A may be released (req_a with the pull-ups masked and the brake off)
+  // only outside test mode, in exactly the listen levels, and only after a
+  // rising edge that saw listen high.
+  logic listen_at_rise = 1'b0;
+  int   listen_violations = 0;
+
+  always @(posedge clk) listen_at_rise = listen;
+
+  always @(req_a or req_b or enable_p or enable_n or brake or bleed or test) begin
+    #0.001;
+    if (test === 1'b0 && req_a === 1'b1 && enable_p === 1'b0 && brake === 1'b0) begin
+      if (bridge() !== LISTEN_LEVELS || listen_at_rise !== 1'b1) begin
+        listen_violations++;
+        $display("FAIL at %0t: leg A released with bridge %b, listen %b at the last rising edge",
+                 $time, bridge(), listen_at_rise);
+      end
+    end
+  end
 
   always @(req_a or req_b) begin
     if (req_a === 1'b1 && req_b === 1'b1) begin
@@ -364,6 +391,43 @@ module tb_shadrv_ctrl;
           $sformatf("%s: unknown output %b %b %b", where, bridge(), sig, done));
   endtask
 
+  // Brake hold before listen. Edges are counted from the reference: the
+  // release of a clear, or the rising edge at which the burst machine returns
+  // to idle (P_e+1, the end of the drain). seen edges have passed already.
+  // The brake must hold at every edge before edge released, where leg A is
+  // released. in_low_phase passes one more rising edge when it is called
+  // just after a falling edge.
+  task automatic expect_release(input int seen, input int released, input string name);
+    for (int count = seen + 1; count < released; count++) begin
+      after_rise();
+      expect_bridge(IDLE_LEVELS, $sformatf("%s, brake at edge %0d", name, count));
+      after_fall();
+      expect_bridge(IDLE_LEVELS, $sformatf("%s, brake after edge %0d", name, count));
+    end
+    after_rise();
+    expect_bridge(LISTEN_LEVELS, $sformatf("%s, listen at edge %0d", name, released));
+    after_fall();
+    expect_bridge(LISTEN_LEVELS, $sformatf("%s, listen after edge %0d", name, released));
+  endtask
+
+  task automatic expect_listen(input int cycles, input string name);
+    for (int c = 1; c <= cycles; c++) begin
+      after_rise();
+      expect_bridge(LISTEN_LEVELS, $sformatf("%s, P+%0d", name, c));
+      after_fall();
+      expect_bridge(LISTEN_LEVELS, $sformatf("%s, N+%0d", name, c));
+    end
+  endtask
+
+  task automatic expect_braked(input int cycles, input string name);
+    for (int c = 1; c <= cycles; c++) begin
+      after_rise();
+      expect_bridge(IDLE_LEVELS, $sformatf("%s, P+%0d", name, c));
+      after_fall();
+      expect_bridge(IDLE_LEVELS, $sformatf("%s, N+%0d", name, c));
+    end
+  endtask
+
   // --------------------------------------------------------------------------
   // Test sequence
   // --------------------------------------------------------------------------
@@ -372,9 +436,11 @@ module tb_shadrv_ctrl;
     $timeformat(-9, 0, " ns", 0);
 
     // power-on reset
-    pd    = 1'b0;
-    test  = 1'b0;
-    rst_n = 1'b0;
+    pd     = 1'b0;
+    test   = 1'b0;
+    rst_n  = 1'b0;
+    listen = 1'b0;
+    damped = 1'b0;
     #1;
     expect_known("in reset");
     expect_bridge(IDLE_LEVELS, "in reset");
@@ -719,11 +785,186 @@ module tb_shadrv_ctrl;
     rst_n = 1'b1;
     burst(3, 0, "after reset");
 
+    // ------------------------------------------------------------------
+    // Listen
+    // ------------------------------------------------------------------
+
+    // held high through a burst
+    in_low_phase();
+    listen = 1'b1;
+    burst(8, 0, "listen burst");
+    expect_release(2, HOLD_CLOCKS, "listen burst");
+    expect_listen(3, "listen held");
+
+    // listen low brakes at the next rising edge, not before, and raised again
+    // releases leg A at the next rising edge, because the count has run out
+    in_low_phase();
+    listen = 1'b0;
+    #1;
+    expect_bridge(LISTEN_LEVELS, "listen dropped in a low half");
+    expect_braked(2, "listen dropped");
+    in_low_phase();
+    listen = 1'b1;
+    #1;
+    expect_bridge(IDLE_LEVELS, "listen raised again");
+    expect_listen(2, "listen raised again");
+    @(posedge clk);
+    #(quarter);
+    listen = 1'b0;
+    after_fall();
+    expect_bridge(LISTEN_LEVELS, "listen dropped in a high half, N");
+    after_rise();
+    expect_bridge(IDLE_LEVELS, "listen dropped in a high half, P");
+    after_fall();
+    expect_bridge(IDLE_LEVELS, "listen dropped in a high half, N+1");
+
+    // A burst overrides listen: the brake for half a clock from P_k, then a
+    // whole first cycle, and the count again after the burst.
+    in_low_phase();
+    listen = 1'b1;
+    after_rise();
+    expect_bridge(LISTEN_LEVELS, "listen before a burst");
+    burst(3, 0, "burst from listen");
+    expect_release(2, HOLD_CLOCKS, "burst from listen");
+
+    // listen raised during the count waits for its end
+    in_low_phase();
+    listen = 1'b0;
+    burst(1, 0, "listen in the count");
+    expect_braked(8, "before listen in the count");
+    in_low_phase();
+    listen = 1'b1;
+    expect_release(11, HOLD_CLOCKS, "listen raised in the count");
+
+    // listen raised long after the count, past any wrap of the count,
+    // releases leg A at the next rising edge
+    in_low_phase();
+    listen = 1'b0;
+    burst(2, 0, "listen after the count");
+    expect_braked(70, "idle past the count");
+    @(posedge clk);
+    #(quarter);
+    listen = 1'b1;
+    after_fall();
+    expect_bridge(IDLE_LEVELS, "listen raised in a high half, N");
+    after_rise();
+    expect_bridge(LISTEN_LEVELS, "listen raised after the count, P");
+    after_fall();
+    expect_bridge(LISTEN_LEVELS, "listen raised after the count, N");
+
+    // pd in listen turns everything off at once. Released, the count starts
+    // again from the release.
+    @(posedge clk);
+    #(quarter);
+    pd = 1'b1;
+    #1;
+    expect_bridge(PD_LEVELS, "pd in listen");
+    after_fall();
+    expect_bridge(PD_LEVELS, "pd in listen, N");
+    after_rise();
+    expect_bridge(PD_LEVELS, "pd in listen, P");
+    in_low_phase();
+    pd = 1'b0;
+    #1;
+    expect_bridge(IDLE_LEVELS, "pd released in listen");
+    expect_release(0, HOLD_CLOCKS, "after pd in listen");
+
+    // pd in the middle of the count restarts it
+    in_low_phase();
+    listen = 1'b0;
+    burst(1, 0, "pd in the count");
+    in_low_phase();
+    listen = 1'b1;
+    expect_braked(18, "count before pd");
+    in_low_phase();
+    pd = 1'b1;
+    #1;
+    expect_bridge(PD_LEVELS, "pd in the count");
+    in_low_phase();
+    pd = 1'b0;
+    expect_release(0, HOLD_CLOCKS, "after pd in the count");
+
+    // reset in listen forces the brake at once and restarts the count
+    @(posedge clk);
+    #(quarter);
+    rst_n = 1'b0;
+    #1;
+    expect_known("reset in listen");
+    expect_bridge(IDLE_LEVELS, "reset in listen");
+    after_fall();
+    expect_bridge(IDLE_LEVELS, "reset in listen, N");
+    after_rise();
+    expect_bridge(IDLE_LEVELS, "reset in listen, P");
+    in_low_phase();
+    rst_n = 1'b1;
+    #1;
+    expect_bridge(IDLE_LEVELS, "reset released in listen");
+    expect_release(0, HOLD_CLOCKS, "after reset in listen");
+
+    // test in listen: every device off, a whole sequence, and the count
+    // again once test falls
+    in_low_phase();
+    test = 1'b1;
+    #1;
+    expect_test(OFF_LEVELS, 10'b0, 1'b0, "test in listen");
+    walk(GOOD_SIGNATURE, "test in listen");
+    in_low_phase();
+    test = 1'b0;
+    #1;
+    expect_bridge(IDLE_LEVELS, "test released in listen");
+    expect_release(0, HOLD_CLOCKS, "after test in listen");
+
+    // short count
+    in_low_phase();
+    damped = 1'b1;
+    burst(8, 0, "damped burst");
+    expect_release(2, HOLD_CLOCKS_DAMPED, "damped burst");
+    expect_listen(2, "damped listen");
+
+    // short count after the release of a clear
+    in_low_phase();
+    pd = 1'b1;
+    in_low_phase();
+    pd = 1'b0;
+    expect_release(0, HOLD_CLOCKS_DAMPED, "damped after pd");
+    in_low_phase();
+    rst_n = 1'b0;
+    in_low_phase();
+    rst_n = 1'b1;
+    expect_release(0, HOLD_CLOCKS_DAMPED, "damped after reset");
+
+    // damped dropped before the short count ends: the long count holds
+    burst(2, 0, "damped dropped");
+    in_low_phase();
+    damped = 1'b0;
+    expect_release(3, HOLD_CLOCKS, "damped dropped in the count");
+
+    // damped raised in the long count releases at the next rising edge
+    burst(2, 0, "damped raised");
+    expect_braked(8, "long count before damped");
+    in_low_phase();
+    damped = 1'b1;
+    expect_release(11, 12, "damped raised in the count");
+
+    // damped dropped in listen before the long count has run brakes again
+    // until it has
+    expect_listen(2, "damped listen before drop");
+    in_low_phase();
+    damped = 1'b0;
+    expect_release(15, HOLD_CLOCKS, "damped dropped in listen");
+
+    in_low_phase();
+    listen = 1'b0;
+    after_rise();
+    expect_bridge(IDLE_LEVELS, "listen left");
+    burst(2, 0, "after listen");
+
     check(overlaps == 0, $sformatf("%0d request overlaps", overlaps));
     check(stray_changes == 0, $sformatf("%0d changes away from an edge", stray_changes));
     check(stray_signature_changes == 0,
           $sformatf("%0d signature changes away from a falling edge", stray_signature_changes));
     check(test_violations == 0, $sformatf("%0d test-mode violations", test_violations));
+    check(listen_violations == 0, $sformatf("%0d releases of leg A outside listen", listen_violations));
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "shadrv_ctrl testbench failed");
@@ -735,7 +976,7 @@ module tb_shadrv_ctrl;
   // --------------------------------------------------------------------------
 
   initial begin
-    #(BURST_PERIOD * 400);
+    #(BURST_PERIOD * 1500);
     $display("FAIL: watchdog expired");
     $display("%0d passed, %0d failed", passed, failed + 1);
     $fatal(1, "shadrv_ctrl testbench timed out");

@@ -56,6 +56,8 @@ The IP's pins are listed below.
 | pd | input | 1.8 V | power-down, high turns all four output devices off |
 | test | input | 1.8 V | test mode, in which the sequencer turns on one output device at a time from a 1 MHz clock, with the bleeds and the brake off |
 | rst_n | input | 1.8 V | reset, active low |
+| listen | input | 1.8 V | between bursts, releases leg A (both output devices and its bleed off) with leg B held low, at the 32nd rising clock edge after the brake is applied at a burst end or after pd or rst_n is released. Changed while clk is low. clk must run between bursts while listen is used |
+| damped | input | 1.8 V | shortens that brake hold to 4 clocks, for a burst whose ring the clock has already driven out (section 2). Changed while clk is low. Dropped before 32 clocks, it brakes leg A again until the 32nd |
 | sig[9:0], done | output | 1.8 V | test signature, sense_a and sense_b of each step with the first step in sig[9:8] (00 10 00 01 00 when sound), and done, which rises with the last pair. Both clear when test falls, pd rises or rst_n falls |
 | outp, outn | output | 5 V | bridge legs A and B |
 | vdd, vddl, vss | supply | | 4.5 to 5.5 V, 1.62 to 1.98 V, ground |

@@ -45,6 +45,8 @@ The IP's pins are listed below.
 | pd | input | 1.8 V | power-down, high turns all four output devices off |
 | test | input | 1.8 V | selects the test-mode sequencer |
 | rst_n | input | 1.8 V | reset, active low |
+| listen | input | 1.8 V | hands leg A to a receiver between bursts (section 3.5); clk must run between bursts |
+| damped | input | 1.8 V | short brake hold before listen, for a damped burst (section 3.6) |
 | sig[9:0] | output | 1.8 V | test signature, two sense bits for each of five steps |
 | done | output | 1.8 V | signature complete |
 | outp, outn | output | 5 V | bridge legs A and B |
