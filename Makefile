@@ -56,7 +56,8 @@ synth: $(RTL)
 
 .PHONY: layout
 
-layout: $(BUILD)/gds/core.gds $(BUILD)/gds/halfbridge.gds $(BUILD)/layout/halfbridge.spice
+layout: $(BUILD)/gds/core.gds $(BUILD)/gds/halfbridge.gds $(BUILD)/layout/halfbridge.spice \
+  $(BUILD)/gds/predriver.gds $(BUILD)/layout/predriver.spice $(BUILD)/gds/sense.gds $(BUILD)/gds/lsctl.gds
 
 $(BUILD)/gds/core.gds: layout/core.py layout/canvas.py
 	@mkdir -p $(@D)
@@ -72,6 +73,21 @@ $(BUILD)/layout/halfbridge.spice: $(BUILD)/gds/halfbridge.gds spice/halfbridge.s
 	@mkdir -p $(@D)
 	$(SIGNOFF) extract -D merged= --to $(@D)/magic --out $(@D)/extract signoff/halfbridge.toml halfbridge
 	$(PYTHON) layout/merge.py $(@D)/magic/halfbridge.spice $@
+
+# small blocks on the predriver's rows and channel
+$(BUILD)/gds/predriver.gds: layout/predriver.py layout/halfbridge.py layout/canvas.py
+	@mkdir -p $(@D)
+	$(PYTHON) layout/predriver.py $@
+
+$(BUILD)/gds/sense.gds $(BUILD)/gds/lsctl.gds: $(BUILD)/gds/%.gds: layout/%.py layout/predriver.py layout/halfbridge.py layout/canvas.py
+	@mkdir -p $(@D)
+	$(PYTHON) layout/$*.py $@
+
+# the predriver's extraction with its fingers merged, 30 transistors in place of 58
+$(BUILD)/layout/predriver.spice: $(BUILD)/gds/predriver.gds spice/predriver.spice layout/merge.py
+	@mkdir -p $(@D)
+	$(SIGNOFF) extract -D merged= --to $(@D)/magic --out $(@D)/extract-predriver signoff/predriver.toml predriver
+	$(PYTHON) layout/merge.py $(@D)/magic/predriver.spice $@
 
 # ----------------------------------------------------------------------------
 # Main job: the 8-cycle burst at 40 and 300 kHz, typical corner
@@ -154,8 +170,10 @@ params: layout
 	  tail -n +2 $(BUILD)/params/spec/model/tt/model_params.txt; } > $(MODEL_PARAMS_TT)
 
 # 200-cycle bursts at 40 and 300 kHz through the model at each corner, with the
-# skew and core channel difference of the last sign-off reports (or LONGBURST_ARGS)
-longburst: LONGBURST_JOBS ?= 3
+# skew and core channel difference of the last sign-off reports (or LONGBURST_ARGS),
+# and the blind time in listen after a braked and a damped 8-cycle burst
+longburst: LONGBURST_JOBS ?= 2
+longburst: LONGBURST_OUT ?= $(BUILD)/longburst
 longburst: layout
-	$(SIGNOFF) sim signoff/shadrv.toml model --corner tt,ss_cold,ss_hot,ff_cold -j $(LONGBURST_JOBS) --out $(BUILD)/longburst/characterised
-	$(PYTHON) -m model.longburst --params $(BUILD)/longburst/characterised/spec/model --out $(BUILD)/longburst --jobs $(LONGBURST_JOBS) $(LONGBURST_ARGS)
+	$(SIGNOFF) sim signoff/shadrv.toml model --corner tt,ss_cold,ss_hot,ff_cold -j $(LONGBURST_JOBS) --out $(LONGBURST_OUT)/characterised
+	$(PYTHON) -m model.longburst --params $(LONGBURST_OUT)/characterised/spec/model --out $(LONGBURST_OUT) --jobs $(LONGBURST_JOBS) $(LONGBURST_ARGS)

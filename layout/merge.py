@@ -7,25 +7,31 @@ import sys
 from collections import defaultdict
 
 JUNCTIONS = (("ad", "as"), ("pd", "ps"))
+SUMMED = ("ad", "pd", "as", "ps", "w")
 
 
 def parse(card):
     words = card.split()
     sizes = dict(word.split("=", 1) for word in words if "=" in word)
     nodes = [word for word in words[1:] if "=" not in word]
+    if len(nodes) != 5 or not {"w", "l"} <= set(sizes) or not set(SUMMED) <= set(sizes):
+        raise ValueError(f"unreadable transistor card: {card}")
     return words[0], nodes[:-1], nodes[-1], sizes
 
 
 def merge(text):
     """The netlist with every set of parallel transistors as one device of nf fingers.
 
-    Fingers are parallel when gate, body, model and length agree and the
-    source and drain nets agree in either order. Widths, junction areas and
-    perimeters add up; resistors, capacitors and every other card are kept.
+    Fingers are parallel when they are in one subcircuit and gate, body,
+    model and length agree and the source and drain nets agree in either
+    order. Widths, junction areas and perimeters add up; resistors,
+    capacitors and every other card are kept in place.
     """
     cards = re.sub(r"\n\+", " ", text).splitlines()
-    groups, order, kept = defaultdict(list), [], []
+    groups, kept, scope = defaultdict(list), [], 0
     for card in cards:
+        if card.lower().startswith((".subckt", ".ends")):
+            scope += 1
         if not card.startswith("X") or "fet" not in card:
             kept.append(card)
             continue
@@ -34,9 +40,8 @@ def merge(text):
             drain, source = source, drain
             for inner, outer in JUNCTIONS:
                 sizes[inner], sizes[outer] = sizes[outer], sizes[inner]
-        key = (drain, gate, source, body, model, sizes["l"])
+        key = (scope, drain, gate, source, body, model, sizes["l"])
         if key not in groups:
-            order.append(key)
             kept.append(key)
         groups[key].append((name, sizes))
 
@@ -45,10 +50,10 @@ def merge(text):
         if not isinstance(card, tuple):
             merged.append(card)
             continue
-        drain, gate, source, body, model, length = card
+        _, drain, gate, source, body, model, length = card
         fingers = groups[card]
-        total = {field: sum(float(sizes[field]) for _, sizes in fingers) for field in ("ad", "pd", "as", "ps", "w")}
-        sizes = " ".join(f"{field}={total[field]:.6g}" for field in ("ad", "pd", "as", "ps", "w"))
+        total = {field: sum(float(sizes[field]) for _, sizes in fingers) for field in SUMMED}
+        sizes = " ".join(f"{field}={total[field]:.6g}" for field in SUMMED)
         merged.append(f"{fingers[0][0]} {drain} {gate} {source} {body} {model} {sizes} l={length} nf={len(fingers)}")
     return "\n".join(merged) + "\n"
 
@@ -57,5 +62,7 @@ if __name__ == "__main__":
     source, target = sys.argv[1:3]
     with open(source) as extracted:
         text = extracted.read()
+    if "extracted by Magic" not in text.splitlines()[0]:
+        sys.exit(f"{source}: not a Magic extraction")
     with open(target, "w") as out:
         out.write(merge(text).replace("extracted by Magic", "extracted by Magic, parallel fingers merged", 1))

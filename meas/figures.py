@@ -263,6 +263,129 @@ def ramp(cols):
     }
 
 
+# ----------------------------------------------------------------------------
+# Listen: echo loss, release step, pin current
+# ----------------------------------------------------------------------------
+
+ECHO_LEVEL = 0.2
+
+
+def release_step(cols):
+    """Largest move of outp from its level at leg A's release, to the record's end."""
+    time, outp, gna = cols["time"], cols["outp"], cols["gna"]
+    falls = crossings(time, gna, supply_level(cols) / 2, "fall")
+    if len(falls) != 1:
+        raise MeasureError(f"{len(falls)} releases of leg A in the record, one expected")
+    before = at(time, outp, falls[0])
+    after = extreme_between(time, np.abs(outp - before), falls[0], time[-1], np.max)
+    return {"release_step_mv": after * 1e3}
+
+
+def echo_loss(cols):
+    """Worst loss of the echo at outp against the transducer alone, over the record."""
+    loaded, alone = cols["loaded"], cols["alone"]
+    if np.any(loaded <= 0) or np.any(alone <= 0):
+        raise MeasureError("an echo level is not positive")
+    return {"echo_loss_db": float(np.max(20 * np.log10(alone / loaded)))}
+
+
+def pin_current(cols, level=ECHO_LEVEL):
+    """Current into outp at level below and above ground, from a sweep of the pin."""
+    vout, current = cols["vout"], cols["iin"]
+    if np.any(np.diff(vout) <= 0):
+        raise MeasureError("outp does not rise along the sweep")
+    if vout[0] > -0.999 * level or vout[-1] < 0.999 * level:
+        raise MeasureError(f"the sweep, {vout[0]:g} to {vout[-1]:g} V, does not reach +-{level:g} V")
+    low = float(np.interp(-level, vout, current))
+    high = float(np.interp(level, vout, current))
+    return {"ipin_low_ua": low * UA, "ipin_high_ua": high * UA,
+            "ipin_ua": max(abs(low), abs(high)) * UA}
+
+
+LISTEN_RECORDS = {
+    "listen_step": (release_step, ["outp", "gna", "vdd"], "time"),
+    "listen_echo": (echo_loss, ["loaded", "alone"], "frequency"),
+    "listen_pin": (pin_current, ["vout", "iin"], "v-sweep"),
+}
+
+
+# ----------------------------------------------------------------------------
+# Damping: blind time in listen, braked and damped bursts
+# ----------------------------------------------------------------------------
+
+LISTEN_BAND = 0.1
+
+
+def blind_time(cols, start, stop, band=LISTEN_BAND):
+    """Last drive edge, release of leg A and the time from that edge until outp
+    stays within band, for the burst between start and stop.
+
+    A drive edge is a pull-up gate falling through vdd/2. outp must stay within
+    band over the last quarter of the time in listen, or it has not settled.
+    """
+    time, outp = cols["time"], cols["outp"]
+    half = supply_level(cols) / 2
+    inside = lambda times: times[(times >= start) & (times < stop)]
+
+    releases = inside(crossings(time, cols["gna"], half, "fall"))
+    if len(releases) == 0:
+        raise MeasureError(f"leg A is never released between {start:g} and {stop:g} s")
+    release = releases[-1]
+    edges = np.concatenate([inside(crossings(time, cols[gate], half, "fall")) for gate in ("gpa", "gpb")])
+    edges = edges[edges < release]
+    if len(edges) == 0:
+        raise MeasureError(f"no drive edge before the release at {release:g} s")
+    last_edge = edges.max()
+
+    after = (time > release) & (time < stop)
+    outside = after & (np.abs(outp) > band)
+    settle = release
+    if np.any(outside):
+        index = np.nonzero(outside)[0][-1]
+        settle = float(time[min(index + 1, len(time) - 1)])
+    if settle > release + 0.75 * (stop - release):
+        raise MeasureError(f"outp is still outside +-{band:g} V at {settle:g} s, near the end of listen at {stop:g} s")
+    peak = extreme_between(time, np.abs(outp), release, stop, np.max)
+    return last_edge, release, settle, peak
+
+
+def damp(cols):
+    """The first burst is braked alone; the damped pin rises with the second."""
+    time, outp, outn = cols["time"], cols["outp"], cols["outn"]
+    vdd = supply_level(cols)
+    damped = cols["damped"]
+    rises = crossings(time, damped, damped.max() / 2, "rise")
+    if damped.max() < 0.5 or len(rises) != 1:
+        raise MeasureError("the damped pin does not rise exactly once")
+    split = rises[0]
+
+    figures = {}
+    blind = {}
+    for case, start, stop in (("brake", time[0], split), ("damped", split, time[-1])):
+        last_edge, release, settle, peak = blind_time(cols, start, stop)
+        blind[case] = settle - last_edge
+        figures[f"blind_{case}_us"] = blind[case] * UA
+        figures[f"release_{case}_us"] = (release - last_edge) * UA
+        figures[f"listen_peak_{case}_mv"] = peak * 1e3
+
+    figures["blind_ratio"] = blind["damped"] / blind["brake"]
+
+    window = time >= split
+    figures["damped_low_v"] = float(min(outp[window].min(), outn[window].min()))
+    figures["damped_above_v"] = max(0.0, float(max(outp[window].max(), outn[window].max()) - vdd))
+
+    burst = {name: column[window] for name, column in cols.items()}
+    gaps = []
+    for leg in "ab":
+        up, down = leg_gaps(burst, leg, vdd)
+        if not up or not down:
+            raise MeasureError(f"leg {leg}: a gate never turned on in the damped burst")
+        gaps += up + down
+    figures["damped_dead_ns"] = min(gaps) * NS
+    figures["damped_gaps"] = len(gaps)
+    return figures
+
+
 BENCHES = {
     "burst": (burst, ["outp", "outn", "vdd"]),
     "pdpeak": (burst, ["outp", "outn", "vdd"]),
@@ -273,6 +396,7 @@ BENCHES = {
     "pdtotal": (pdtotal, ["ivdd", "ivddl"]),
     "ramp": (ramp, ["vdd", "ivdd", "gpa", "gna", "gpb", "gnb"]),
     "junction": (junction, ["vout", "iout", "vdd"]),
+    "damp": (damp, ["outp", "outn", "gpa", "gna", "gpb", "gnb", "vdd", "damped"]),
 }
 
 # first column of each record that is not a transient

@@ -35,8 +35,9 @@ XPB2 p2     p1     vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32  l=0.5 ad=19.2 as=1
 
 * The NMOS width sets when gp crosses the pull-up threshold against gn of the
 * other leg. The legs float on C0 until both diagonal switches conduct, so
-* this pair is timed to within about 20 ps at every corner.
-XPC1 gp     p2     vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48  l=0.5 nf=4 ad=14.4 as=14.4 pd=54 ps=54
+* this pair is timed to within about 20 ps at every corner. Set on the drawn
+* predriver and legs, where 48 gave a 40 ps lead at ff_cold.
+XPC1 gp     p2     vss vss sky130_fd_pr__nfet_g5v0d10v5 w=36  l=0.5 nf=4 ad=10.8 as=10.8 pd=42 ps=42
 XPC2 gp     p2     vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=8 ad=48   as=48   pd=170 ps=170
 
 * ----------------------------------------------------------------------------

@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from meas.figures import burst, deadtime, diagonals, drive, junction, pdcurrent, pdtotal, ramp, skew
+from meas.figures import (burst, damp, deadtime, diagonals, drive, echo_loss, junction, pdcurrent,
+                          pdtotal, pin_current, ramp, release_step, skew)
 from meas.waves import MeasureError, crossings, load
 
 VDD = 5.0
@@ -465,3 +466,191 @@ def test_pdpeak_command_fails_without_a_leg(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# ----------------------------------------------------------------------------
+# Listen: release step, echo loss, pin current
+# ----------------------------------------------------------------------------
+
+def listen_step_columns(falls=(2e-6,), spike=-6e-3, step=-4e-3):
+    time = grid(12e-6, 5e-9)
+    gna = trapezoid(time, [0.0] + list(falls), 0, VDD, 2e-9)
+    outp = np.where(time > falls[0] + 10e-9, step, 1e-3)
+    outp = np.where((time > falls[0] + 15e-9) & (time < falls[0] + 40e-9), spike, outp)
+    return {"time": time, "outp": outp, "gna": gna, "vdd": np.full_like(time, VDD)}
+
+
+@pytest.mark.parametrize("spike, step, largest", [(-9e-3, -4e-3, 10.0), (-2e-3, 7e-3, 6.0)])
+def test_release_step_takes_the_largest_move(spike, step, largest):
+    figures = release_step(listen_step_columns(spike=spike, step=step))
+    assert figures["release_step_mv"] == pytest.approx(largest, abs=1e-6)
+
+
+def test_release_step_needs_one_release():
+    with pytest.raises(MeasureError):
+        release_step(listen_step_columns(falls=(2e-6, 4e-6, 6e-6)))
+    record = listen_step_columns()
+    with pytest.raises(MeasureError):
+        release_step(dict(record, gna=np.full_like(record["time"], VDD)))
+
+
+@pytest.mark.parametrize("loaded", [[0.9, 0.99], [0.99, 0.9]])
+def test_echo_loss_takes_the_worst_frequency(loaded):
+    figures = echo_loss({"frequency": np.array([39e3, 41e3]), "loaded": np.array(loaded),
+                         "alone": np.array([1.0, 1.0])})
+    assert figures["echo_loss_db"] == pytest.approx(0.9151, abs=1e-4)
+
+
+def test_echo_loss_fails_without_a_level():
+    with pytest.raises(MeasureError):
+        echo_loss({"frequency": np.array([40e3, 41e3]), "loaded": np.array([0.0, 0.9]),
+                   "alone": np.array([1.0, 1.0])})
+
+
+def pin_columns(low_ua, high_ua, stop=0.2):
+    # current into outp at -0.2, -0.1, 0, 0.1 and 0.2 V, straight between
+    vout = np.arange(-0.2, stop + 1e-9, 0.1)
+    current = np.where(vout < 0, low_ua * vout / 0.2, high_ua * vout / 0.2) * 1e-6
+    return {"v-sweep": vout, "vout": vout, "iin": current}
+
+
+@pytest.mark.parametrize("low_ua, high_ua", [(3.0, 0.2), (0.2, 0.5)])
+def test_pin_current_reads_both_ends(low_ua, high_ua):
+    figures = pin_current(pin_columns(low_ua, high_ua))
+    assert figures["ipin_low_ua"] == pytest.approx(-low_ua, abs=1e-6)
+    assert figures["ipin_high_ua"] == pytest.approx(high_ua, abs=1e-6)
+    assert figures["ipin_ua"] == pytest.approx(max(low_ua, high_ua), abs=1e-6)
+
+
+def test_pin_current_fails_on_a_short_or_folded_sweep():
+    with pytest.raises(MeasureError):
+        pin_current(pin_columns(1.0, 1.0, stop=0.1))
+    folded = pin_columns(1.0, 1.0)
+    folded["vout"] = folded["vout"].copy()
+    folded["vout"][3] = folded["vout"][1]
+    with pytest.raises(MeasureError):
+        pin_current(folded)
+
+
+def write_listen_records(folder):
+    write_record(folder / "listen_step.txt", listen_step_columns())
+    write_record(folder / "listen_echo.txt", {"frequency": [39e3, 40e3, 41e3], "loaded": [0.95, 0.9, 0.95],
+                                              "alone": [1.0, 1.0, 1.0]})
+    write_record(folder / "listen_pin.txt", pin_columns(2.0, 0.5))
+
+
+def test_listen_command_reads_its_three_records(tmp_path):
+    write_listen_records(tmp_path)
+    result, figures = run_meas("listen", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["release_step_mv"] == pytest.approx(7.0, abs=1e-6)
+    assert figures["echo_loss_db"] == pytest.approx(0.9151, abs=1e-4)
+    assert figures["ipin_ua"] == pytest.approx(2.0, abs=1e-6)
+    (tmp_path / "listen_echo.txt").unlink()
+    result, figures = run_meas("listen", tmp_path)
+    assert result.returncode != 0
+    assert figures == {}
+
+
+# ----------------------------------------------------------------------------
+# Damping: blind time, ratio, damped burst's range and gate gaps
+# ----------------------------------------------------------------------------
+
+GATE_RAMP = 1e-9
+
+
+def leg_gates(time, changes, start):
+    """Gate levels of one leg through a list of (time, state, gap); a state is P (pull-up
+    on), N (pull-down on) or O (both off). The off-going gate moves first, and the
+    on-coming one reaches 10 % toward on gap after the other reached 90 % toward off."""
+    levels = {"P": (0.0, 0.0), "N": (VDD, VDD), "O": (VDD, 0.0)}
+    gp_edges, gn_edges = [], []
+    state = start
+    for when, target, gap in changes:
+        (gp0, gn0), (gp1, gn1) = levels[state], levels[target]
+        late = when + 0.8 * GATE_RAMP + gap
+        if gp0 != gp1:
+            gp_edges.append(when if gp1 == VDD else late)
+        if gn0 != gn1:
+            gn_edges.append(when if gn1 == 0 else late)
+        state = target
+    gp = trapezoid(time, sorted(gp_edges), 0, VDD, GATE_RAMP)
+    gn = trapezoid(time, sorted(gn_edges), 0, VDD, GATE_RAMP)
+    gp0, gn0 = levels[start]
+    return (gp if gp0 == 0 else VDD - gp), (gn if gn0 == 0 else VDD - gn)
+
+
+def damp_record(tau_brake, tau_damped, us=1e-6):
+    """A braked burst whose last drive edge (gpb at half swing) is at 15 us and whose
+    release is at 40 us, then the damped pin at 60 us and a damped burst whose last
+    edge is at 75 us and release at 85 us. outp decays from 0.25 V with tau_brake and
+    from 0.2 V with tau_damped after each release."""
+    time = np.concatenate([grid(110e-6, 20e-9), [14.9e-6 + k * 0.05e-9 for k in range(4000)],
+                           [69.9e-6 + k * 0.05e-9 for k in range(4000)],
+                           [74.9e-6 + k * 0.05e-9 for k in range(4000)],
+                           [76.9e-6 + k * 0.05e-9 for k in range(4000)]])
+    time = np.unique(time)
+    half = 0.5 * GATE_RAMP
+    a_changes = [(10 * us, "P", 4e-9), (15 * us, "N", 1e-9), (40 * us, "O", 0),
+                 (65 * us, "N", 0), (70 * us, "P", 6e-9), (75 * us, "N", 8e-9), (85 * us, "O", 0)]
+    b_changes = [(15 * us - 0.8 * GATE_RAMP - 5e-9 - half, "P", 5e-9), (20 * us, "N", 5e-9),
+                 (75 * us - 0.8 * GATE_RAMP - 7e-9 - half, "P", 7e-9), (77 * us, "N", 3e-9)]
+    gpa, gna = leg_gates(time, a_changes, "N")
+    gpb, gnb = leg_gates(time, b_changes, "N")
+    outp = np.where(time > 40 * us, 0.25 * np.exp(-(time - 40 * us) / tau_brake), 0.0)
+    outp = np.where(time > 85 * us, 0.2 * np.exp(-(time - 85 * us) / tau_damped), outp)
+    outn = np.where((time > 30 * us) & (time < 31 * us), -0.5, 0.0)
+    outn = np.where((time > 80 * us) & (time < 81 * us), -0.2, outn)
+    outn = np.where((time > 78 * us) & (time < 79 * us), VDD + 0.15, outn)
+    damped = trapezoid(time, [60 * us], 0, 1.8, 2e-9)
+    return {"time": time, "outp": outp, "outn": outn, "gpa": gpa, "gna": gna, "gpb": gpb,
+            "gnb": gnb, "vdd": np.full_like(time, VDD), "damped": damped}
+
+
+@pytest.mark.parametrize("tau_brake, tau_damped", [(4e-6, 2e-6), (2e-6, 8e-6)])
+def test_damp_blind_times_in_both_orders(tau_brake, tau_damped):
+    figures = damp(damp_record(tau_brake, tau_damped))
+    brake = 40 + tau_brake * 1e6 * np.log(2.5) - 15
+    damped = 85 + tau_damped * 1e6 * np.log(2.0) - 75
+    assert figures["release_brake_us"] == pytest.approx(25.0, abs=0.01)
+    assert figures["release_damped_us"] == pytest.approx(10.0, abs=0.01)
+    assert figures["blind_brake_us"] == pytest.approx(brake, abs=0.03)
+    assert figures["blind_damped_us"] == pytest.approx(damped, abs=0.03)
+    assert figures["blind_ratio"] == pytest.approx(damped / brake, rel=2e-3)
+    assert figures["listen_peak_brake_mv"] == pytest.approx(250.0, rel=0.01)
+    assert figures["listen_peak_damped_mv"] == pytest.approx(200.0, rel=0.01)
+
+
+def test_damp_range_and_gaps_are_the_damped_burst_alone():
+    figures = damp(damp_record(4e-6, 2e-6))
+    assert figures["damped_low_v"] == pytest.approx(-0.2)
+    assert figures["damped_above_v"] == pytest.approx(0.15)
+    assert figures["damped_dead_ns"] == pytest.approx(3.0, abs=0.05)
+    assert figures["damped_gaps"] == 4
+
+
+def test_damp_blind_time_within_band_is_the_release():
+    record = damp_record(4e-6, 2e-6)
+    record["outp"] = np.where(record["time"] > 85e-6, 0.05, record["outp"])
+    assert damp(record)["blind_damped_us"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_damp_fails_unsettled_or_without_its_cases():
+    with pytest.raises(MeasureError):
+        damp(damp_record(4e-6, 30e-6))
+    record = damp_record(4e-6, 2e-6)
+    with pytest.raises(MeasureError):
+        damp(dict(record, damped=np.zeros_like(record["time"])))
+    with pytest.raises(MeasureError):
+        damp(dict(record, gna=np.full_like(record["time"], VDD)))
+
+
+def test_damp_command_fails_without_the_damped_pin(tmp_path):
+    record = damp_record(4e-6, 2e-6)
+    result, figures = run_meas("damp", write_record(tmp_path / "damp.txt", record))
+    assert result.returncode == 0, result.stderr
+    assert figures["blind_ratio"] == pytest.approx(damp(record)["blind_ratio"], rel=1e-5)
+    del record["damped"]
+    result, figures = run_meas("damp", write_record(tmp_path / "damp.txt", record))
+    assert result.returncode != 0
+    assert figures == {}

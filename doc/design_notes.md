@@ -128,9 +128,13 @@ first step. It costs one clock.
 **Reset glitch.** A clear drops both flops of a double-edge pair at once, and their XOR could pulse
 for the skew between the two. rst_n now gates the requests and enable_p and forces the brake, as pd
 and test did already. The claim is that the mask closes on a shorter path than clear, flop and
-XOR. On the routed netlist (logicflow, slow and fast views, derates on) every bridge output keeps
-it, with the least margin 0.076 ns (test to req_b, fast corner). Nothing in the flow holds that
-margin, so it must be checked again after the logic is resynthesised.
+XOR. The flow now times it on every run (flow/figures.tcl, figure mask_margin_ns): for each
+asserting edge of pd, test and rst_n and each output that it forces, the slowest path through the
+mask to the forced level against the fastest path through a cleared flop to the opposite level,
+both read at the input of the output's port buffer with the 5 % derates on. On the routed netlist
+with listen added (`make flow`, 2026-12-23) the least margin is 0.369 ns (pd rising to req_a, fast
+corner). An earlier figure of 0.076 ns was taken by a method that was not recorded, so the two are
+not compared.
 
 **Slow corner of the cells.** At 1.6 V the sky130hd cells are slower cold than hot on this netlist
 (setup slack 5.91 ns at ss_n40C_1v60 against 6.58 ns at ss_100C_1v60 on one routed design). The
