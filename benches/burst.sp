@@ -4,7 +4,6 @@ shadrv burst: eight rising edges with en high, counted through 0.8 ms of ring-do
 * ============================================================================
 
 .param fburst = 300e3
-.param listen = 0
 .include $ROOT/benches/lib/closedloop.spice
 
 * supplies
@@ -17,14 +16,11 @@ Ven   en_in   0 pwl(0 0 {2.75 * period} 0 {2.75 * period + 2n} {vddl}
 +                   {10.75 * period} {vddl} {10.75 * period + 2n} 0)
 Vpd   pd_in   0 0
 Vtest test_in 0 0
-Vlsn  listen_in 0 {listen * vddl}
+Vlsn  listen_in 0 0
 Vdmp  damped_in 0 0
 
 .save v(outp) v(outn) v(vdd)
-
-* With listen held high the record ends three clocks after leg A's release,
-* which comes 32 clocks after the brake.
-.tran 10n {listen > 0.5 ? 48 * period : 12 * period + 0.8m} 0 {period / 50}
+.tran 10n {12 * period + 0.8m} 0 {period / 50}
 
 .control
 run

@@ -5,7 +5,7 @@ shadrv design review
 The plan was reviewed before any circuit was designed, again after a second reading of the
 plan against the specification (S1 to S3), once more before the core was drawn (N2, N3 and
 N5; P1 and P2 are cases that the corners and the first review left open), and once the IP was
-built, before the output stage was drawn (D1 to D4, B2 to B5). Each finding below holds for the plan as it stood. The table
+built, before the output stage was drawn (D1 to D4, B1 to B5, and the marginal cases M1 to M3). Each finding below holds for the plan as it stood. The table
 gives the failing case, its severity, the fix and the bench or run that covers it. Benches are
 run with ``signoff sim signoff/shadrv.toml BENCH --corner CORNER`` or by ``signoff run``.
 
@@ -180,6 +180,18 @@ run with ``signoff sim signoff/shadrv.toml BENCH --corner CORNER`` or by ``signo
        core are high-threshold, as are those of the standard cells.
      - pdtotal bench, row pd_total_current (at most 2 uA at 125 C, 5.5 V, 1.98 V, every corner);
        pd_peak_low, pd_peak_high and the burst rows.
+   * - B1
+     - Listen released leg A about one clock after a 40 kHz burst, into about 2.35 mA of
+       motional current: the leg would swing to about 8.9 V peak and clamp at its drain junctions
+       for about 430 us. Releasing pd or rst_n with listen high does the same.
+     - Critical
+     - The logic holds the brake for 32 clocks after every burst end and every release of pd or
+       rst_n before listen releases leg A (about 5 time constants at 40 kHz). damped selects 4
+       clocks, for a burst whose ring the clock has driven out.
+     - RTL testbench (release at exactly the 32nd and 4th edge, pd, rst_n and test in listen),
+       reset test, logic bench; damp bench (its braked burst has listen high), rows listen_function, listen_output_low_40k,
+       listen_output_low_300k and listen_output_high at every corner; fault
+       listen_release_early (the hold cut to one clock) caught by listen_output_low_40k.
    * - B2
      - With the half-bridge extracted, the burst and pdpeak decks' device probes by name fail and
        void every burst and pdpeak run.
@@ -207,6 +219,29 @@ run with ``signoff sim signoff/shadrv.toml BENCH --corner CORNER`` or by ``signo
        so it is never caught.
      - Major
      - cm_hold_missing removes the hold capacitor from the schematic and from the layout script,
-       with ``build = "make layout"``. pulldown_stage_quarter stays a schematic patch while the
-       predriver is schematic.
-     - The faults check of signoff/shadrv.toml.
+       with ``build = "make layout"``. Once the predriver was drawn, pulldown_stage_quarter
+       became the same kind of pair, patching spice/predriver.spice and layout/predriver.py.
+     - The faults check of signoff/shadrv.toml (pulldown_stage_quarter read 1.135 V of rail
+       excursion at ff_cold on a patched copy, against 0.3 V).
+   * - M1
+     - Marginal: the drive that stops the ring follows the load (about 3.5 inverted cycles at
+       40 kHz, under one at 300 kHz), so one count cannot serve both frequencies.
+     - Minor
+     - The damping length is the bench's, a time fixed per frequency, and the blind time is judged
+       at both.
+     - damp bench, row damp_blind_ratio at 40 and 300 kHz at every corner, with damp_output_low,
+       damp_output_high and damp_dead_time across the phase jump.
+   * - M2
+     - Marginal: minimum-size core devices split for common centroid keep their W/L at a larger
+       gate area, which moves the shifters' flip at 5.5 V and 1.62 V and the non-overlap.
+     - Minor
+     - None needed after the rerun.
+     - lsflip bench, row ls_flip_high_vdd at ss_cold; deadtime bench, row dead_time at every
+       corner, on the common-centroid core.
+   * - M3
+     - Marginal: in listen the off pull-up PMOS leaks into the sense divider and may lift outp by
+       about 0.1 V at 125 C.
+     - Minor
+     - None needed. The listen bench's pin sweep at ss_hot reads about 3 nA at 0 V against about
+       1.1 MOhm, so outp rises by about 3 mV.
+     - listen bench, rows listen_release_step and listen_pin_current at every corner.

@@ -13,7 +13,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from meas.waves import load  # noqa: E402
+from meas.figures import blind_time  # noqa: E402
+from meas.waves import crossings, load  # noqa: E402
 
 RUNS = Path("build/signoff/shadrv/spec")
 IMAGES = Path("doc/img")
@@ -132,6 +133,31 @@ def model_plot():
     figure.savefig(IMAGES / "model_edge_tt.png", dpi=90)
 
 
+def damp_plot():
+    names = ["outp", "outn", "gpa", "gna", "gpb", "gnb", "vdd", "damped"]
+    cols = load(RUNS / "damp/tt_fburst_40000.0/damp.txt", names)
+    time = cols["time"]
+    split = crossings(time, cols["damped"], cols["damped"].max() / 2, "rise")[0]
+    figure, axes = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    for axis, case, start, stop in ((axes[0], "braked, count of 32", time[0], split),
+                                    (axes[1], "damped, count of 4", split, time[-1])):
+        last_edge, release, settle, _ = blind_time(cols, start, stop)
+        keep = (time > last_edge) & (time < stop)
+        shifted = (time[keep] - last_edge) * 1e6
+        axis.plot(shifted, cols["outp"][keep], label="outp", lw=0.8)
+        for level in (-0.1, 0.1):
+            axis.axhline(level, color="grey", lw=0.5)
+        axis.axvline((release - last_edge) * 1e6, color="grey", lw=0.6, ls="--")
+        axis.set_ylim(-0.25, 0.25)
+        axis.set_ylabel("V")
+        axis.set_title(f"{case}: leg A released {(release - last_edge) * 1e6:.0f} us after the last "
+                       f"drive edge, blind {(settle - last_edge) * 1e6:.0f} us", fontsize=9)
+        axis.grid(alpha=0.3)
+    axes[1].set_xlabel("time from the last drive edge (us), 40 kHz load, tt, every block extracted")
+    figure.tight_layout()
+    figure.savefig(IMAGES / "damp_tt.png", dpi=90)
+
+
 if __name__ == "__main__":
     IMAGES.mkdir(parents=True, exist_ok=True)
     burst_plot()
@@ -139,3 +165,4 @@ if __name__ == "__main__":
     skew_plot()
     gate_plot()
     model_plot()
+    damp_plot()

@@ -350,7 +350,8 @@ def blind_time(cols, start, stop, band=LISTEN_BAND):
 
 
 def damp(cols):
-    """The first burst is braked alone; the damped pin rises with the second."""
+    """The first burst is braked alone, with listen high, and is judged as the
+    burst bench judges its record; the damped pin rises with the second."""
     time, outp, outn = cols["time"], cols["outp"], cols["outn"]
     vdd = supply_level(cols)
     damped = cols["damped"]
@@ -359,7 +360,10 @@ def damp(cols):
         raise MeasureError("the damped pin does not rise exactly once")
     split = rises[0]
 
-    figures = {}
+    braked = {name: column[time < split] for name, column in cols.items()}
+    judged = burst(braked)
+    figures = {"braked_cycles": judged["cycles"], "braked_low_v": judged["out_low_v"],
+               "braked_above_v": judged["out_above_v"]}
     blind = {}
     for case, start, stop in (("brake", time[0], split), ("damped", split, time[-1])):
         last_edge, release, settle, peak = blind_time(cols, start, stop)
@@ -374,10 +378,10 @@ def damp(cols):
     figures["damped_low_v"] = float(min(outp[window].min(), outn[window].min()))
     figures["damped_above_v"] = max(0.0, float(max(outp[window].max(), outn[window].max()) - vdd))
 
-    burst = {name: column[window] for name, column in cols.items()}
+    damped_burst = {name: column[window] for name, column in cols.items()}
     gaps = []
     for leg in "ab":
-        up, down = leg_gaps(burst, leg, vdd)
+        up, down = leg_gaps(damped_burst, leg, vdd)
         if not up or not down:
             raise MeasureError(f"leg {leg}: a gate never turned on in the damped burst")
         gaps += up + down

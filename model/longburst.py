@@ -9,7 +9,6 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 from meas.waves import MeasureError
@@ -24,8 +23,8 @@ CHANNEL_REPORT = os.path.join("build", "signoff", "core", "spec", "values.csv")
 SETTLED_CYCLES = 100
 PROBE = 0.01
 
-SIGNOFF_CONFIG = os.path.join("signoff", "shadrv.toml")
-BLIND_FIGURES = {"brake": "damp.blind_brake_us", "damped": "damp.blind_damped_us"}
+DAMP_RUNS = os.path.join("build", "signoff", "shadrv", "spec", "damp")
+DAMP_DECK = os.path.join(ROOT, "benches", "damp.sp")
 LISTEN_SOURCES = [os.path.join(ROOT, "rtl", "shadrv_ctrl.sv"),
                   os.path.join(ROOT, "model", "shadrv_model.sv"),
                   os.path.join(ROOT, "model", "shadrv_listen_tb.sv")]
@@ -56,7 +55,7 @@ def worst_bounds(path, rows):
 
 def damping_pair(text):
     frequency, length = text.split("=")
-    return float(frequency), float(length) * 1e-6
+    return float(frequency), (float(length) * 1e-6, 0.0)
 
 
 def pair(text):
@@ -218,7 +217,7 @@ def damping_length(frequency, values, cycles=BURST_CYCLES):
     return whole * period + remainder
 
 
-def run_listen(folder, params_path, record, load, frequency, damping, case):
+def run_listen(folder, params_path, record, load, frequency, damping, case, jump=0.0):
     """One 8-cycle burst with listen held high, into the count and listen."""
     folder, params_path, record = (os.path.abspath(path) for path in (folder, params_path, record))
     image = os.path.join(folder, "shadrv_listen_tb.vvp")
@@ -231,7 +230,8 @@ def run_listen(folder, params_path, record, load, frequency, damping, case):
     listen_ns = (HOLD_CLOCKS[case] + 1 + LISTEN_CLOCKS) * period_ns
     arguments = ["vvp", "-n", image, f"+model_params={params_path}", f"+model_load={load}",
                  f"+fburst={frequency:.9g}", f"+cycles={BURST_CYCLES}",
-                 f"+damping_ns={damping * 1e9:.6f}", f"+listen_ns={listen_ns:.6f}",
+                 f"+damping_ns={damping * 1e9:.6f}", f"+jump_ns={jump * 1e9:.6f}",
+                 f"+listen_ns={listen_ns:.6f}",
                  f"+sample_ns={period_ns / SAMPLES_PER_PERIOD:.6f}",
                  f"+damped={int(case == 'damped')}", f"+record={record}"]
     try:
@@ -252,54 +252,78 @@ def blind_run(corner, source, out, damping):
     for frequency in FREQUENCIES:
         tag = f"{frequency / 1e3:g}k"
         load = "bvd40" if frequency < 100e3 else "bvd300"
-        length = damping.get(frequency) or damping_length(frequency, values)
+        length, jump = damping[frequency]
         cases = {}
         for case, inverted in (("brake", 0.0), ("damped", length)):
             cases[case] = run_listen(folder, source, os.path.join(folder, f"{case}_{tag}.txt"),
-                                     load, frequency, inverted, case)
-        results.append((frequency, length, cases))
+                                     load, frequency, inverted, case, jump)
+        results.append((frequency, length, jump, damping_length(frequency, values), cases))
     return corner, results
 
 
-def transistor_blind(config=SIGNOFF_CONFIG, report=SKEW_REPORT):
-    """Blind times at tt from the last sign-off report, by frequency and case,
-    and a sentence on where they came from or why there are none."""
-    with open(config, "rb") as handle:
-        rows = {entry["figure"]: entry["name"] for entry in tomllib.load(handle).get("spec", [])
-                if entry.get("figure") in BLIND_FIGURES.values()}
-    missing = [figure for figure in BLIND_FIGURES.values() if figure not in rows]
-    if missing:
-        return {}, f"no row of {config} takes {', '.join(missing)}"
-    if not os.path.exists(report):
-        return {}, f"no sign-off report at {report}"
+def transistor_blind(folder=DAMP_RUNS):
+    """Blind times at tt printed by the damp bench in the last sign-off run, by
+    frequency and case, and a sentence on where they came from or why there are none."""
+    if not os.path.isdir(folder):
+        return {}, f"no damp runs under {folder}"
     found = {}
-    with open(report) as handle:
-        for entry in csv.DictReader(handle):
-            for case, figure in BLIND_FIGURES.items():
-                if entry["row"] != rows[figure] or entry["where"].split()[0].rstrip(",") != "tt":
-                    continue
-                match = re.search(r"fburst=([0-9.eE+-]+)", entry["where"])
+    for frequency in FREQUENCIES:
+        path = os.path.join(folder, f"tt_fburst_{frequency:.1f}", "post.log")
+        if not os.path.exists(path):
+            continue
+        figures = {}
+        with open(path) as handle:
+            for line in handle:
+                match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
                 if not match:
-                    raise BenchError(f"{report}: no fburst in '{entry['where']}' of {entry['row']}")
-                found[(float(match.group(1)), case)] = (float(entry["value"]), entry.get("netlist", ""))
+                    raise BenchError(f"{path}: unreadable line '{line.strip()}'")
+                figures[match.group(1)] = float(match.group(2))
+        for case in ("brake", "damped"):
+            name = f"blind_{case}_us"
+            if name not in figures:
+                raise BenchError(f"{path}: no {name}")
+            found[(frequency, case)] = figures[name]
     if not found:
-        return {}, f"{report} holds no tt value of {', '.join(rows.values())}"
-    return found, f"{report}, rows {', '.join(rows[figure] for figure in BLIND_FIGURES.values())}"
+        return {}, f"no tt run of the damp bench under {folder}"
+    return found, f"the damp bench's tt runs under {folder}"
+
+
+def bench_drive(deck=DAMP_DECK):
+    """Inverted drive of the damp bench's deck, by frequency: the length from
+    the skipped edge to the stop edge and the lengthening of the long half
+    period at the phase jump, in s."""
+    with open(deck) as handle:
+        text = handle.read()
+    drive = {}
+    for name in ("damping", "jump"):
+        match = re.search(rf"^\.param {name}\s*=\s*{{fburst < 100e3 \? (\S+) : (\S+)}}$",
+                          text, re.M)
+        if not match:
+            raise BenchError(f"{deck}: no .param {name} in the expected form")
+        drive[name] = [spice_seconds(value) for value in match.groups()]
+    return {40e3: (drive["damping"][0], drive["jump"][0]),
+            300e3: (drive["damping"][1], drive["jump"][1])}
+
+
+def spice_seconds(text):
+    match = re.fullmatch(r"([0-9.]+)(u?)", text)
+    if not match:
+        raise BenchError(f"'{text}' is not a time in us")
+    return float(match.group(1)) * (1e-6 if match.group(2) else 1.0)
 
 
 def print_blind(outcomes, transistors, source):
     print(f"\nblind time in listen, last drive edge to outp within +-{measure.LISTEN_BAND:g} V "
-          f"(model; brake count {HOLD_CLOCKS['brake']}, damped count {HOLD_CLOCKS['damped']})")
-    print(f"{'corner':<8} {'kHz':>4} {'damping us':>10} {'brake us':>9} {'damped us':>9} "
-          f"{'release brake':>13} {'release damped':>14} {'peak damped mV':>14}")
+          f"(model; brake count {HOLD_CLOCKS['brake']}, damped count {HOLD_CLOCKS['damped']}; "
+          f"damping and jump as the damp bench, estimate from the load's time constant)")
+    print(f"{'corner':<8} {'kHz':>4} {'damping us':>10} {'jump us':>7} {'estimate us':>11} "
+          f"{'brake us':>9} {'damped us':>9} {'peak damped mV':>14}")
     for corner, results in outcomes:
-        for frequency, length, cases in results:
+        for frequency, length, jump, estimate, cases in results:
             brake, damped = cases["brake"], cases["damped"]
-            print(f"{corner:<8} {frequency / 1e3:4.0f} {length * 1e6:10.3f} "
-                  f"{brake['blind'] * 1e6:9.1f} {damped['blind'] * 1e6:9.1f} "
-                  f"{(brake['release'] - brake['last_edge']) * 1e6:13.1f} "
-                  f"{(damped['release'] - damped['last_edge']) * 1e6:14.1f} "
-                  f"{damped['peak'] * 1e3:14.1f}")
+            print(f"{corner:<8} {frequency / 1e3:4.0f} {length * 1e6:10.3f} {jump * 1e6:7.3f} "
+                  f"{estimate * 1e6:11.3f} {brake['blind'] * 1e6:9.1f} "
+                  f"{damped['blind'] * 1e6:9.1f} {damped['peak'] * 1e3:14.1f}")
     if not transistors:
         print(f"transistors at tt: none ({source})")
         return
@@ -307,10 +331,9 @@ def print_blind(outcomes, transistors, source):
         cells = []
         for case in ("brake", "damped"):
             value = transistors.get((frequency, case))
-            cells.append(f"{value[0]:9.1f}" if value else f"{'absent':>9}")
-        netlist = next((value[1] for key, value in transistors.items() if key[0] == frequency), "")
-        print(f"{'tt spice':<8} {frequency / 1e3:4.0f} {'':>10} {cells[0]} {cells[1]}   "
-              f"{netlist}")
+            cells.append(f"{value:9.1f}" if value is not None else f"{'absent':>9}")
+        print(f"{'tt spice':<8} {frequency / 1e3:4.0f} {'':>10} {'':>7} {'':>11} "
+              f"{cells[0]} {cells[1]}")
     print(f"transistors from {source}")
 
 
@@ -329,7 +352,8 @@ def main(argv=None):
     parser.add_argument("--nominal", action="store_true",
                         help="no mismatch, the characterised legs alone")
     parser.add_argument("--damping", action="append", default=[], type=damping_pair,
-                        help="HZ=US, inverted drive before the stop edge (default: from the load)")
+                        help="HZ=US, inverted drive before the stop edge, with no jump "
+                             "(default: the damp bench's)")
     args = parser.parse_args(argv)
     corners = args.corner.split(",")
     if args.cycles <= SETTLED_CYCLES:
@@ -364,7 +388,7 @@ def main(argv=None):
             print(f"{corner:<8} {frequency / 1e3:4.0f} {reached[0]:+10.3f} {reached[1]:+10.3f} "
                   f"{fundamental:7.3f} {content[0]:7.1f} {content[2]:7.1f} {content[4]:7.1f}")
 
-    damping = dict(args.damping)
+    damping = bench_drive() | dict(args.damping)
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         blind = list(pool.map(lambda corner: blind_run(
             corner, os.path.join(args.params, corner, "model_params.txt"), args.out, damping),

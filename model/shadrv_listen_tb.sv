@@ -33,7 +33,7 @@ module shadrv_listen_tb;
 
   localparam int ARM_EDGE = 2;
 
-  real   frequency, period, damping, listen_time, sample;
+  real   frequency, period, damping, jump, listen_time, sample;
   int    cycles, record;
   string path;
 
@@ -44,9 +44,10 @@ module shadrv_listen_tb;
 
   // The burst arms at rising edge ARM_EDGE and drives cycles whole cycles.
   // Damped, the rising edge that would end the burst is skipped, so the IP
-  // drives in anti-phase from there, and the drive ends after damping on a
-  // low half that is cut short (or left whole) by the stop edge. A stop edge
-  // inside a high half would leave a sliver of a half cycle, so it is refused.
+  // drives in anti-phase from there, with the long low half lengthened by
+  // jump, and the drive ends after damping on a low half that is cut short
+  // (or left whole) by the stop edge. A stop edge inside a high half would
+  // leave a sliver of a half cycle, so it is refused.
   task automatic plan_edges();
     real skipped, stop_edge, last_rise, remainder;
     int  whole;
@@ -59,13 +60,13 @@ module shadrv_listen_tb;
     en_rise = period * (ARM_EDGE + 0.75);
 
     if (damping > 0.0) begin
-      whole     = $floor(damping / period);
-      remainder = damping - whole * period;
+      whole     = $floor((damping - jump) / period);
+      remainder = damping - jump - whole * period;
       if (remainder <= 0.0 || remainder > period / 2.0 + 0.001)
         $fatal(1, "tb: damping of %.1f ns ends in a high half of the inverted clock", damping);
       for (int k = 0; k < whole; k++) begin
-        rises.push_back(skipped + period / 2.0 + k * period);
-        falls.push_back(skipped + period + k * period);
+        rises.push_back(skipped + period / 2.0 + jump + k * period);
+        falls.push_back(skipped + period + jump + k * period);
       end
       stop_edge = skipped + damping;
     end else begin
@@ -86,11 +87,12 @@ module shadrv_listen_tb;
     if (!$value$plusargs("fburst=%f", frequency))    $fatal(1, "tb: no +fburst=HZ");
     if (!$value$plusargs("cycles=%d", cycles))       $fatal(1, "tb: no +cycles=N");
     if (!$value$plusargs("damping_ns=%f", damping))  $fatal(1, "tb: no +damping_ns=NS");
+    if (!$value$plusargs("jump_ns=%f", jump))        $fatal(1, "tb: no +jump_ns=NS");
     if (!$value$plusargs("listen_ns=%f", listen_time)) $fatal(1, "tb: no +listen_ns=NS");
     if (!$value$plusargs("record=%s", path))         $fatal(1, "tb: no +record=FILE");
     if (!$value$plusargs("sample_ns=%f", sample))    $fatal(1, "tb: no +sample_ns=NS");
     if (!$value$plusargs("damped=%d", damped))       $fatal(1, "tb: no +damped=0|1");
-    if (cycles < 1 || sample <= 0.0 || listen_time <= 0.0 || damping < 0.0)
+    if (cycles < 1 || sample <= 0.0 || listen_time <= 0.0 || damping < 0.0 || jump < 0.0)
       $fatal(1, "tb: cycles, sample, listen and damping out of range");
     period = 1e9 / frequency;
     plan_edges();

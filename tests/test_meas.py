@@ -629,6 +629,22 @@ def test_damp_range_and_gaps_are_the_damped_burst_alone():
     assert figures["damped_gaps"] == 4
 
 
+def test_damp_braked_burst_is_judged_alone():
+    record = damp_record(4e-6, 2e-6)
+    time = record["time"]
+    pulses = np.zeros_like(time)
+    for start in (2e-6, 5e-6, 8e-6, 62e-6):
+        pulses = np.where((time > start) & (time < start + 1e-6), VDD, pulses)
+    pulses = np.where((time > 5.2e-6) & (time < 5.4e-6), VDD + 0.1, pulses)
+    record["outp"] = record["outp"] + pulses
+    figures = damp(record)
+    assert figures["braked_cycles"] == 3
+    assert figures["braked_low_v"] == pytest.approx(-0.5)
+    assert figures["braked_above_v"] == pytest.approx(0.1)
+    assert figures["damped_low_v"] == pytest.approx(-0.2)
+    assert figures["damped_above_v"] == pytest.approx(0.15)
+
+
 def test_damp_blind_time_within_band_is_the_release():
     record = damp_record(4e-6, 2e-6)
     record["outp"] = np.where(record["time"] > 85e-6, 0.05, record["outp"])

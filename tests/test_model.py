@@ -12,7 +12,7 @@ from meas.waves import MeasureError
 from model import measure
 from model.bench import BenchError, run_model, spice_number, wire_loads, write_params
 from model.longburst import (channel_nominal, damping_length, read_params, run_listen,
-                             transistor_blind, worst_bounds)
+                             transistor_blind, worst_bounds, bench_drive)
 
 VDD, VDDL = 5.0, 1.8
 NS = 1e-9
@@ -494,28 +494,46 @@ def test_damping_length_follows_the_load():
         79e-6 * math.log(2 - math.exp(-8 / (40e3 * 79e-6))), abs=0.01 * US)
 
 
-def test_transistor_blind_reads_the_damp_rows(tmp_path):
-    config = tmp_path / "c.toml"
-    report = tmp_path / "values.csv"
-    config.write_text('[[spec]]\nname = "blind_brake"\nfigure = "damp.blind_brake_us"\n'
-                      '[[spec]]\nname = "blind_damped"\nfigure = "damp.blind_damped_us"\n')
-    report.write_text("row,where,value,unit,netlist\n"
-                      'blind_brake,"tt fburst=40000.0",850.5,us,layout\n'
-                      'blind_damped,"tt fburst=40000.0",300.25,us,layout\n'
-                      'blind_damped,"ss_hot fburst=40000.0",310,us,layout\n'
-                      'blind_damped,"tt fburst=300000.0",21,us,layout\n')
-    found, source = transistor_blind(str(config), str(report))
-    assert found == {(40e3, "brake"): (850.5, "layout"), (40e3, "damped"): (300.25, "layout"),
-                     (300e3, "damped"): (21.0, "layout")}
-    assert str(report) in source
+def test_transistor_blind_reads_the_damp_runs(tmp_path):
+    for frequency, brake, damped in ((40e3, 850.5, 300.25), (300e3, 111.6, 17.0)):
+        run = tmp_path / f"tt_fburst_{frequency:.1f}"
+        run.mkdir()
+        (run / "post.log").write_text(f"blind_brake_us = {brake}\nrelease_brake_us = {brake}\n"
+                                      f"blind_damped_us = {damped}\nblind_ratio = 0.3\n")
+    (tmp_path / "ss_hot_fburst_40000.0").mkdir()
+    (tmp_path / "ss_hot_fburst_40000.0" / "post.log").write_text("blind_brake_us = 1\n")
+    found, source = transistor_blind(str(tmp_path))
+    assert found == {(40e3, "brake"): 850.5, (40e3, "damped"): 300.25,
+                     (300e3, "brake"): 111.6, (300e3, "damped"): 17.0}
+    assert str(tmp_path) in source
 
-    report.write_text("row,where,value,unit,netlist\nblind_brake,tt,850.5,us,layout\n")
+    (tmp_path / "tt_fburst_300000.0" / "post.log").write_text("blind_brake_us = 111.6\n")
     with pytest.raises(BenchError):
-        transistor_blind(str(config), str(report))
-    assert transistor_blind(str(config), str(tmp_path / "absent.csv"))[0] == {}
-    config.write_text('[[spec]]\nname = "blind_brake"\nfigure = "damp.blind_brake_us"\n')
-    found, source = transistor_blind(str(config), str(report))
-    assert found == {} and "damp.blind_damped_us" in source
+        transistor_blind(str(tmp_path))
+    (tmp_path / "tt_fburst_300000.0" / "post.log").write_text("blind_brake_us: 111.6\n")
+    with pytest.raises(BenchError):
+        transistor_blind(str(tmp_path))
+    assert transistor_blind(str(tmp_path / "absent"))[0] == {}
+
+
+def test_bench_drive_reads_the_damp_deck(tmp_path):
+    drive = bench_drive()
+    assert drive[40e3][0] > 3 / 40e3 and drive[40e3][0] < 4 / 40e3
+    assert drive[300e3][0] < 2 / 300e3
+    assert 0 <= drive[40e3][1] < 0.5 / 40e3
+
+    deck = tmp_path / "damp.sp"
+    deck.write_text(".param jump    = {fburst < 100e3 ? 0.5u : 0}\n"
+                    ".param damping = {fburst < 100e3 ? 83.1u : 3.7u}\n")
+    assert bench_drive(str(deck)) == {40e3: (pytest.approx(83.1e-6), pytest.approx(0.5e-6)),
+                                      300e3: (pytest.approx(3.7e-6), 0.0)}
+    deck.write_text(".param damping = {fburst < 100e3 ? 83.1u : 3.7u}\n")
+    with pytest.raises(BenchError):
+        bench_drive(str(deck))
+    deck.write_text(".param jump = {fburst < 100e3 ? 0.5n : 0}\n"
+                    ".param damping = {fburst < 100e3 ? 83.1u : 3.7u}\n")
+    with pytest.raises(BenchError):
+        bench_drive(str(deck))
 
 
 # ----------------------------------------------------------------------------

@@ -5,30 +5,32 @@ shadrv is a bridge-tied-load piezo transmit driver for SKY130. It takes 1.8 V bu
 ranging transducer at 40 to 300 kHz. Its main figure is the skew between the legs, kept within
 5 ns so that the transducer sees no DC or even-order drive. Both edges of a transition start
 from one level-shifter event, the two diagonals are identical by construction, and every output
-branch is held resistive by matched poly ballast, so the legs' common mode stays at vdd/2 at
-every corner.
+branch is held resistive by matched poly ballast, so the legs' common mode at the crossing stays
+within 15 mV of vdd/2 at every corner. Between bursts it can hand leg A to an echo receiver
+(listen), and the burst clock can drive the transducer's ring out before that (active damping).
 
 ## 1 Block diagram
 
 ```
            1.8 V domain                            |  5 V domain
-clk  -+                      req_a                 |
-en   -+--[ shadrv_ctrl ]----------[ nop_cell A ]---+--[ ls A ]---+--> leg A pull-up, leg B pull-down
-pd   -+   (SystemVerilog) \ req_b [ nop_cell B ]---+--[ ls B ]---+--> leg B pull-up, leg A pull-down
-test -+                    \        cross-coupled  |
-rst_n-+                     +-- enable_p, enable_n, brake --[ lsctl x3 ]--> gated first stages
-                            +-- bleed (vddl level) ----------------------> bleed devices
-                                                   |  [ predriver A ]--[ halfbridge A ]--outp
+clk    -+                      req_a               |
+en     -+--[ shadrv_ctrl ]----------[ nop_cell A ]-+--[ ls A ]---+--> leg A pull-up, leg B pull-down
+pd     -+   (SystemVerilog) \ req_b [ nop_cell B ]-+--[ ls B ]---+--> leg B pull-up, leg A pull-down
+test   -+                    \        cross-coupled |
+rst_n  -+                     +-- enable_p, enable_n, brake --[ lsctl x3 ]--> gated first stages
+listen -+                     +-- bleed (vddl level) ----------------------> bleed devices
+damped -+                                          |  [ predriver A ]--[ halfbridge A ]--outp
 sense_a, sense_b <---------------------------------+--[ predriver B ]--[ halfbridge B ]--outn
                               [ sense A ], [ sense B ] on outp, outn
 ```
 
 The non-overlap cells and the phase shifters form the core, which is drawn as one cell in which
 every matched device is split into halves placed as a cross-quad, so both channels share one
-centroid (layout/core.py). Each output leg is drawn by layout/halfbridge.py. Every
-whole-circuit bench simulates the core and both legs from their extracted netlists. Each predriver has one tapered chain per output device, and the first stage of each
-chain applies the enable, the brake and an interlock that holds a device off until the other
-device of its leg is off.
+centroid (layout/core.py). Each predriver has one tapered chain per output device, and the first
+stage of each chain applies the enable, the brake and an interlock that holds a device off until
+the other device of its leg is off. Every analog block is drawn (layout/), and every
+whole-circuit bench simulates all of them from their extracted netlists. Only the wiring between
+blocks in the top level is an estimated load.
 
 ## 2 Operation
 
@@ -44,6 +46,18 @@ down in the transducer's own resistance. Each bleed is current-limited by a repl
 leg is above about 0.7 V, so the charge of C0 drains without pushing the other leg below ground,
 and a held leg's bleed then sits fully on at the logic level with no static current. Test mode
 keeps the bleeds off, because it reads floating legs.
+
+With listen high between bursts, leg A is released for an echo receiver outside the IP: the logic
+raises req_a with the pull-ups masked and the brake off, so leg B stays on its pull-down through
+phase A while both output devices of leg A and both bleeds are off. The transducer rings for
+hundreds of microseconds after a 40 kHz burst (2 Lm / Rm = 158 us), and a leg released into that
+ring would clamp at its drain junctions, so the brake is held for 32 clocks after every burst end
+and every release of pd or rst_n before leg A is released. A burst overrides listen, and its first
+cycle is whole. The burst clock comes from the bench, so it can continue a burst for a few half
+cycles in anti-phase (active damping), which drives the motional current out before the brake.
+damped then shortens the hold to 4 clocks. Without damping the short hold releases leg A into
+about 4.7 V of ring after a 40 kHz burst (8.9 V decayed over 100 us, by arithmetic), which clamps
+at the junctions.
 
 ## 3 Pins
 
@@ -171,13 +185,13 @@ targets are listed below. CI runs `make layout` as part of `make test` and none 
 
 | command | what it does |
 |---|---|
-| `make layout` | draws the core and one output leg into build/gds (GDS is never committed), and merges the leg's parallel fingers in Magic's extraction into build/layout/halfbridge.spice, the netlist that the whole circuit simulates |
+| `make layout` | draws the core, one output leg, one predriver, one sense comparator and one control shifter into build/gds (GDS is never committed), and merges the parallel fingers of the leg and of the predriver in Magic's extraction into build/layout/, the netlists that the whole circuit simulates |
 | `make pdpeak` | the burst cut short by pd at the motional current's peak, tt, 40 kHz |
 | `make crossings` | the kit's passive corners against the opposite transistor corner (sweeps/passives.toml) |
 | `make flow` | the stock OpenROAD flow on the control logic, with its slacks and violations |
 | `make resettest`, `make logicbench` | the reset test and the logic bench around the model |
 | `make params` | the model's tt parameter file, tests/cases/model_params_tt.txt |
-| `make longburst` | 200-cycle bursts through the model at every corner, with DC and even-order content |
+| `make longburst` | 200-cycle bursts through the model at every corner, with DC and even-order content, and the blind time in listen after a braked and a damped burst beside the damp bench's figures at tt from the last sign-off run. Without a sign-off report it needs `LONGBURST_ARGS=--nominal` |
 | `make plots` | the datasheet plots in doc/img from the last sign-off run (needs matplotlib) |
 
 The block benches nop, lsctl, ratio, stage, bleed, sense and junction are design aids for

@@ -17,19 +17,19 @@ The two non-overlap cells and the two shifters form the core, drawn as one commo
 cell. Each leg has a predriver with one tapered chain per output device, and each chain's first
 stage applies the enables, the brake and an interlock that holds a device off until the other
 device of its leg is off. Every output branch carries matched poly ballast, so the legs' common
-mode stays at vdd/2 at every corner, and each output carries 50 pF of MIM capacitance that holds
-the common mode while a diagonal turns on. A Schmitt comparator on each output reports the leg's
+mode at the crossing stays within 15 mV of vdd/2 at every corner (skew bench), and each output
+carries 50 pF of MIM capacitance that holds the common mode while a diagonal turns on. A Schmitt comparator on each output reports the leg's
 level to the test-mode sequencer.
 
 ```
            1.8 V domain                            |  5 V domain
-clk  -+                      req_a                 |
-en   -+--[ shadrv_ctrl ]----------[ nop_cell A ]---+--[ ls A ]---+--> leg A pull-up, leg B pull-down
-pd   -+   (SystemVerilog) \ req_b [ nop_cell B ]---+--[ ls B ]---+--> leg B pull-up, leg A pull-down
-test -+                    \        cross-coupled  |
-rst_n-+                     +-- enable_p, enable_n, brake --[ lsctl x3 ]--> gated first stages
-                            +-- bleed (vddl level) ----------------------> bleed devices
-                                                   |  [ predriver A ]--[ halfbridge A ]--outp
+clk    -+                      req_a               |
+en     -+--[ shadrv_ctrl ]----------[ nop_cell A ]-+--[ ls A ]---+--> leg A pull-up, leg B pull-down
+pd     -+   (SystemVerilog) \ req_b [ nop_cell B ]-+--[ ls B ]---+--> leg B pull-up, leg A pull-down
+test   -+                    \        cross-coupled |
+rst_n  -+                     +-- enable_p, enable_n, brake --[ lsctl x3 ]--> gated first stages
+listen -+                     +-- bleed (vddl level) ----------------------> bleed devices
+damped -+                                          |  [ predriver A ]--[ halfbridge A ]--outp
 sense_a, sense_b <---------------------------------+--[ predriver B ]--[ halfbridge B ]--outn
                               [ sense A ], [ sense B ] on outp, outn
 ```
@@ -107,6 +107,50 @@ expected signature, sense_a and sense_b for each step, first step first, is give
 | 3 | leg A pull-down | 0 | 0 |
 | 4 | leg B pull-up | 0 | 1 |
 | 5 | leg B pull-down | 0 | 0 |
+
+### 3.5 Listen
+
+A ranging sensor that receives its echo on the transducer it drives needs the bridge released
+after the ring-down. With listen high between bursts, leg A is released: the logic raises req_a
+with both pull-ups masked and the brake off, so leg B stays on its pull-down through phase A, and
+both output devices of leg A and both bleeds are off. The echo then appears at outp against
+ground for a receiver outside the IP, loaded only by the sense divider and leg A's off devices.
+No control line is added for listen.
+
+After a 40 kHz burst the motional current (about 2.35 mA) would swing a released leg to about
+8.9 V peak, far past the drain junctions, and the braked ring decays with 2 Lm / Rm = 158 us. The
+logic therefore holds the brake for 32 rising clock edges after every burst end and every
+release of pd or rst_n before it releases leg A, so clk must run between bursts while listen is
+used. At 40 kHz the hold is 800 us, about 5 time constants. A burst overrides listen: en high at
+a rising edge brakes for half a clock and the first cycle is whole. listen and damped change
+while clk is low, like en.
+
+### 3.6 Active damping
+
+The burst clock comes from the bench, so the ring can be driven out instead of braked out. After
+the last cycle the bench skips one rising edge, which inverts the drive, and continues for a few
+half cycles in anti-phase with the motional current, then lowers en. damped shortens the brake
+hold to 4 clocks, and leg A is released into a ring that is already small. The IP takes the phase
+jump as any other edge: the long half period passes through the non-overlap generator like any
+clock edge, and the damp bench holds the dead time and both rails across it.
+
+The drive that stops the ring follows the load, so its length is the bench's and not the IP's.
+At 40 kHz the bench continues for 83.1 us from the skipped edge, with the long half period
+lengthened by 0.83 us (a jump of 192 degrees), because at the end of the burst the ring is not in
+phase with the clock. An exact 180-degree jump left about 190 uA of motional current that no
+length of drive removed, 0.48 V peak at outp after the release. Both values were set at tt for
+the least ring after the drive (8 uA) and are used unchanged at every corner. At 300 kHz (time
+constant 2.81 us) the bench continues for 3.7 us with an exact jump.
+Without damping, the short hold releases leg A into about 4.7 V of ring after a 40 kHz burst
+(8.9 V decayed over 100 us, by arithmetic), which clamps at the drain junctions, so damped must
+be used only with a damped burst.
+
+The receiver's blind time runs from the last drive edge until outp stays within 0.1 V in
+listen. The figure below shows outp after a braked and after a damped 40 kHz burst at tt, from
+the damp bench with every block extracted. In both cases leg A is within 0.1 V when it is
+released, so the blind time is the hold.
+
+![braked and damped ring-down into listen at tt](img/damp_tt.png)
 
 ## 4 Electrical characteristics
 

@@ -501,3 +501,77 @@ replica's level when the leg passes that range, because XRB takes about 0.4 us t
 the transistors show no such current. The model now keeps its saturating sink and takes the knee
 as the saturation current over the hold conductance, so the slope near ground is the fully driven
 hold's. The logic bench passes, and delay_error_pct reads 0.60 % at tt.
+
+## 13 Listen and active damping
+
+**Damping with an exact phase jump left a ring.** The first damp bench skipped one rising edge of
+the 40 kHz clock, an exact 180-degree jump, and swept the length of the inverted drive. About
+190 uA of motional current survived every length, because at the end of the burst the ring is not
+in phase with the clock, and the released leg showed 0.48 V peak with a -0.14 V offset that hardly
+decayed (damp bench, tt, schematic predriver). Lengthening the long half period by 0.83 us (a
+192-degree jump) and ending the drive 83.1 us after the skipped edge, on a shortened low half,
+left 8 uA. Both were set at tt and are used unchanged at every corner, where the damped blind
+time reads 132.2 us against 837.5 us braked (ratio 0.158). At 300 kHz an exact jump and 3.7 us of
+drive serve.
+
+**Open transducer without a DC path.** The listen bench compares the echo at outp with the same
+transducer alone. At ff_cold the lone transducer had no DC path, the operating point fell back to
+the transient method and settled with outp held low. 1 GOhm to ground, far above C0's 4 kOhm at
+40 kHz, gives it one.
+
+**Pin current from a current sweep.** A 3000-point current sweep of outp took about 4 minutes a
+corner and jumped to a wrong solution near 0.85 V. A 5-point voltage sweep through a resistor
+switched in with alter takes 5 to 16 s.
+
+**Pin current in listen at 125 C (open).** With outp 0.2 V below ground in listen, leg A's
+650/0.5 output NMOS and its 1000/1 bleed, both with their gates at 0 V, conduct from vss in
+subthreshold: 3.68 uA at ss_hot for the whole IP against 1 uA (listen bench), 0.15 to 0.19 uA at
+the other corners. The drain junctions add almost nothing. Three attempts on the leg's junction
+bench at ss_hot (schematic leg):
+
+| attempt | change | current at -0.2 V |
+|---|---|---|
+| 1 | leg as drawn | 3.54 uA |
+| 2 | bleed at 500/1 with twice the replica current (XRB l = 45) | 2.49 uA |
+| 3 | bleed left out, output NMOS alone | 1.43 uA |
+
+The output NMOS alone exceeds the limit, and its width is set by the branch balance, so no size of
+the leg's devices reaches 1 uA. The row stays open. A bias that holds outp a few hundred
+millivolts above ground in listen would keep a 0.2 V echo out of that region (0.028 uA at +0.2 V
+at ss_hot), and is left for a later version.
+
+## 14 Predriver, sense comparator and control shifter drawn
+
+**The drawn predriver moved the diagonal.** With the predriver extracted, the lead of a diagonal's
+PMOS over its NMOS at ff_cold rose from 20.1 to 39.9 ps against 30 ps, and the rail excursion from
+0.034 to 0.098 V, because gn rises more steeply than gp falls on the extracted gate nets. The last
+stage's gate-discharge NMOS XPC1 was swept at ff_cold (deadtime and edge benches, every block
+extracted):
+
+| XPC1 | lead | rail excursion |
+|---|---|---|
+| 48 um | 39.9 ps | 0.098 V |
+| 44 um | 35.0 ps | 0.044 V |
+| 38 um | 25.5 ps | 0.009 V |
+| 36 um | 21.7 ps | 0.029 V |
+| 32 um | 12.4 ps | 0.110 V |
+
+XPC1 is 36 um. The lead read 1 V from each rail then reads 25.8 ps at tt and 31.9 ps at ss_cold,
+where the row is not judged and the excursion is 0.005 V.
+
+**Supply-ramp run near its time-out.** With every block extracted the deck holds 234 transistors
+as before but 580 capacitors in place of 328, and the ramp run at ff_cold took 22.2 to 26.6
+minutes against the 30-minute limit of one run. The ramp bench is now two records of the same
+slopes: part 1 takes vddl down over 0.5 ms, part 2 drops it in 50 us, brings it up over 0.5 ms,
+drops it in 50 us and takes vdd down and up. Part 2 adds one fast fall of vddl with the clock
+running, which the single record also had before its vdd ramp. With every block extracted (`signoff
+sim signoff/shadrv.toml ramp --corner ss_cold,ff_cold --at part=1,2 -j 4`, 2026-12-23) the four runs
+took 15.3 minutes of wall time together, and both parts read 0 ns of overlap at both corners. The
+peak vdd current, the edge current into C0, reads 417.7 and 408.2 mA at ff_cold (417.7 mA in the
+single record) and 264.1 and 258.8 mA at ss_cold (263 mA in the single record of the last CI run,
+with fewer blocks extracted).
+
+**Layout code shared among the small blocks.** The predriver, the sense comparator and the
+control shifter are each an NMOS row and a mirrored PMOS row with one met1 track a net in a channel
+between them. The row and channel code lives in layout/predriver.py, which the other two scripts
+import.
