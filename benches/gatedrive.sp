@@ -68,7 +68,8 @@ Cw_outn outn 0 150f
 * Edges are read on the second cycle, after the first edge of the burst.
 .option reltol=1e-4
 .save v(gpa) v(gna) v(gpb) v(gnb) v(vdd)
-.tran 0.1n {start + 3 * period} 0 0.2n
+* The record stops 0.3 us after the last edge that is read.
+.tran 0.1n {start + 1.5 * period + 0.3u} 0 0.2n
 
 .control
 run

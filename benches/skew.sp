@@ -8,7 +8,8 @@ shadrv skew: leg-to-leg skew and common mode on the second cycle
 .include $ROOT/benches/lib/openloop.spice
 
 .save v(outp) v(outn) v(vdd)
-.tran 1n {start + 2.3 / fburst} 0 {0.005 / fburst}
+* The record ends a tenth of a period after the second cycle's falling edge.
+.tran 1n {start + 1.6 / fburst} 0 {0.005 / fburst}
 
 .control
 run

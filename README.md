@@ -79,88 +79,114 @@ The IP's pins are listed below.
 ## 4 Results
 
 The tables give the worst figure of each row over its corners, from `signoff run` on every
-configuration in the clean-clone CI run of this version (2026-12-23, two cores), except the model
-row, which is from `signoff sim signoff/shadrv.toml model` at each corner on the same day. Every
-whole-circuit bench simulates the drawn core and both drawn legs from their extractions, and the
-control shifters, predrivers and sense comparators from their schematics with estimated wire
+configuration in a clean-clone run of `.ci/run` on eight cores (2026-12-23, commit 389c9d4,
+whose circuits, benches and rows are this version's). Every whole-circuit bench simulates every
+analog block from its extracted layout, with the top level's wiring between blocks as estimated
 loads. Skew rows are the 3 sigma bound about the mean of 30 fixed-seed mismatch samples at each
 corner and frequency. Corners are tt (5.0 V, 1.8 V, 27 C), ss_cold (4.5 V, 1.62 V, -40 C),
-ss_hot (4.5 V, 1.62 V, 125 C) and ff_cold (5.5 V, 1.98 V, -40 C).
+ss_hot (4.5 V, 1.62 V, 125 C) and ff_cold (5.5 V, 1.98 V, -40 C). The rows of the specification
+and of the design review are listed first.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| burst cycles (8 rising edges with en high) | 8 | 8 | every corner, 40 and 300 kHz | extracted core and legs |
-| skew, outp rising | within 5 ns (stretch 2 ns) | -0.668 ns | ss_hot, 300 kHz | extracted core and legs |
-| skew, outp falling | within 5 ns (stretch 2 ns) | 0.677 ns | ss_hot, 40 kHz | extracted core and legs |
-| dead time at the output gates | at least 2 ns | 12.6 ns | ff_cold | extracted core and legs |
-| diagonal lead, PMOS over NMOS turn-on | within 30 ps | 20.1 ps | ff_cold | extracted core and legs |
-| differential swing at 4.5 V | at least 8.6 Vpp | 8.77 Vpp | ss_hot | extracted core and legs |
-| differential 10-90 % edge | at most 150 ns | 95.0 ns | ss_hot | extracted core and legs |
-| power-down vdd current | at most 2 uA | 0.23 uA | ff_cold at 125 C, 5.5 V | extracted core and legs |
-| power-down vdd and vddl current | at most 2 uA | 0.28 uA | ff_cold at 125 C, 5.5 V, 1.98 V | extracted core and legs |
-| vdd current, 300 kHz drive | at most 17 mA | 8.14 mA | tt | extracted core and legs |
-| lowest output over a burst and its brake | at least -0.3 V | -0.054 V | ss_hot, 300 kHz | extracted core and legs |
-| highest output over a burst, less vdd | at most 0.3 V | 0.051 V | ss_hot, 40 kHz | extracted core and legs |
-| output excursion past a rail during edges | at most 0.3 V | 0.036 V | ss_hot | extracted core and legs |
-| lowest output after pd at the motional peak | at least -0.3 V | -0.096 V | ss_hot, 40 kHz | extracted core and legs |
-| highest output after pd at the motional peak, less vdd | at most 0.3 V | 0.051 V | ss_hot, 40 kHz | extracted core and legs |
-| shifters flip at vdd 5.5 V, vddl 1.62 V | both flip | both flip | ss_cold | extracted core |
-| gate overlap during supply ramps | 0 ns | 0 ns | ss_cold, ff_cold | extracted core and legs |
-| model against transistors, leg delay from request | within 5 % | 0.48 % | ff_cold | model and extracted core and legs |
-| test-mode signature bits in error | 0 | 0 | every corner | extracted core and legs |
+| burst cycles (8 rising edges with en high) | 8 | 8 | every corner, 40 and 300 kHz | extracted |
+| skew, outp rising | within 5 ns (stretch 2 ns) | -0.652 ns | ss_hot, 40 kHz | extracted |
+| skew, outp falling | within 5 ns (stretch 2 ns) | 0.671 ns | ss_hot, 40 kHz | extracted |
+| dead time at the output gates | at least 2 ns | 12.6 ns | ff_cold | extracted |
+| diagonal lead, PMOS over NMOS turn-on | within 30 ps | 21.7 ps | ff_cold | extracted |
+| differential swing at 4.5 V | at least 8.6 Vpp | 8.77 Vpp | ss_hot | extracted |
+| differential 10-90 % edge | at most 150 ns | 95.0 ns | ss_hot | extracted |
+| power-down vdd current | at most 2 uA | 0.22 uA | ff_cold at 125 C, 5.5 V | extracted |
+| power-down vdd and vddl current | at most 2 uA | 0.27 uA | ff_cold at 125 C, 5.5 V, 1.98 V | extracted |
+| vdd current, 300 kHz drive | at most 17 mA | 8.14 mA | tt | extracted |
+| lowest output over a burst and its brake | at least -0.3 V | -0.054 V | ss_hot, 300 kHz | extracted |
+| highest output over a burst, less vdd | at most 0.3 V | 0.018 V | ff_cold, 40 kHz | extracted |
+| output excursion past a rail during edges | at most 0.3 V | 0.029 V | ff_cold | extracted |
+| lowest output after pd at the motional peak | at least -0.3 V | -0.096 V | ss_hot, 40 kHz | extracted |
+| highest output after pd at the motional peak, less vdd | at most 0.3 V | 0.014 V | ff_cold, 40 kHz | extracted |
+| shifters flip at vdd 5.5 V, vddl 1.62 V | both flip | both flip | ss_cold | schematic shifters |
+| gate overlap during supply ramps, both records | 0 ns | 0 ns | ss_cold, ff_cold | extracted |
+| model against transistors, leg delay from request | within 5 % | 0.50 % | ff_cold | model and extracted |
+| test-mode signature bits in error | 0 | 0 | every corner | extracted |
 | failed checks of the logic bench around the model | 0 | 0 | tt parameters | model |
 | outputs unknown after reset | 0 | 0 | every mode | RTL in Icarus |
-| setup slack of the routed logic | at least 0 | 5.98 ns | ss_n40C_1v60 | routed logic |
-| hold slack of the routed logic | at least 0 | 0.242 ns | ff_n40C_1v95 | routed logic |
+| setup slack of the routed logic | at least 0 | 5.885 ns | ss_n40C_1v60 | routed logic |
+| hold slack of the routed logic | at least 0 | 0.236 ns | ff_n40C_1v95 | routed logic |
 | route and antenna violations | 0 | 0 | | routed logic |
+| reset mask margin over a cleared flop's pulse | at least 0 | 0.369 ns | pd to req_a, ff_n40C_1v95 | routed logic |
 
-The skew is mostly a mean offset between the legs that follows the corner (-0.55 ns rising at
+The listen and damping rows are the project's own, at every corner. One is not met and stands in
+signoff/pending, so signoff/shadrv.toml ends SIGNOFF OPEN.
+
+| row | limit | worst | where | source |
+|---|---|---|---|---|
+| echo loss at outp in listen against the transducer alone, 39 to 41 kHz | at most 0.5 dB | 0.230 dB | ss_hot | extracted |
+| step at outp when leg A is released | at most 10 mV | 6.72 mV | ff_cold | extracted |
+| current into outp in listen at -0.2 and +0.2 V | at most 1 uA | **3.68 uA (open)** | ss_hot, -0.2 V | extracted |
+| burst cycles with listen held high | 8 | 8 | every corner, 40 and 300 kHz | extracted |
+| lowest output, burst with listen high through leg A's release | at least -0.3 V | -0.065 V | ff_cold, 40 kHz | extracted |
+| highest output, less vdd, same | at most 0.3 V | 0.018 V | ff_cold, 40 kHz | extracted |
+| blind time damped over blind time braked | at most 1/3 | 0.158 | ff_cold, 40 kHz | extracted |
+| lowest output over the damped burst and its phase jump | at least -0.3 V | -0.054 V | ff_cold, 40 kHz | extracted |
+| highest output over the damped burst, less vdd | at most 0.3 V | 0.038 V | ss_hot, 40 kHz | extracted |
+| dead time at the output gates over the damped burst | at least 2 ns | 12.6 ns | ff_cold, 300 kHz | extracted |
+
+The current into outp in listen is open at ss_hot. Below ground leg A's off output NMOS and its
+bleed conduct from vss in subthreshold at 125 C, and the output NMOS alone draws 1.43 uA there, so
+no size of the leg's devices meets the row (design notes, section 13). The blind times, from the
+last drive edge until outp stays within 0.1 V, are 837.5 us braked and 132.2 us damped at 40 kHz,
+and 111.6 us and 17.0 us at 300 kHz, within 0.1 us at every corner, because leg A is already
+within 0.1 V when it is released (largest swing after the release 65 mV braked and 32 mV damped
+at 40 kHz).
+
+The skew is mostly a mean offset between the legs that follows the corner (-0.54 ns rising at
 ss_hot, +0.20 ns at ss_cold, -0.29 ns at ff_cold, and the opposite sign falling), with 3 sigma of
-0.06 to 0.13 ns about it. Its sign follows the legs' common mode at the crossing, which the skew
-bench prints (5.8, -6.4, 13.8 and 14.2 mV from vdd/2 at tt, ss_cold, ss_hot and ff_cold).
+0.06 to 0.10 ns about it. Its sign follows the legs' common mode at the crossing, which the skew
+bench prints (5.9, -6.3, 13.8 and 14.3 mV from vdd/2 at tt, ss_cold, ss_hot and ff_cold).
 
-The drawn blocks have configurations of their own, which pass DRC (the kit's KLayout deck and
-Magic's full rules), LVS and parasitic extraction. The core covers 1996.0 um2 (38.26 x 52.17 um)
-and carries 281.6 fF of extracted wiring capacitance, and its rows compare the delays of its two
-channels from request to 5 V phase, loaded by both predrivers, over 30 mismatch samples. An
-output leg covers 163,287 um2 (407.2 x 401.0 um), and its row is the ratio of pull-up to
-pull-down branch resistance at mid-swing under full gate drive, which sets the legs' common mode
-and so the skew. Its limit is the schematic's spread over the three corners (0.991 to 1.006) with
-0.005 a side for a 0.1 Ohm strap difference in a 16.5 Ohm branch.
+Every analog block is drawn and has a configuration of its own, which passes DRC (the kit's
+KLayout deck and Magic's full rules), LVS and parasitic extraction, with one or two rows on the
+block alone at tt, ss_cold and ff_cold. The core's rows compare the delays of its two channels
+from request to 5 V phase, loaded by both predrivers, over 30 mismatch samples. The leg's row is
+the ratio of pull-up to pull-down branch resistance at mid-swing under full gate drive, which
+sets the legs' common mode and so the skew. Its limit is the schematic's spread over the three
+corners (0.991 to 1.006) with 0.005 a side for a 0.1 Ohm strap difference in a 16.5 Ohm branch.
 
-| block | row | limit | worst | where | source |
-|---|---|---|---|---|---|
-| core | channel A less channel B delay, rising | within 1 ns | 0.783 ns | ss_cold | extracted core |
-| core | channel A less channel B delay, falling | within 1 ns | 0.097 ns | ss_cold | extracted core |
-| output leg | pull-up over pull-down branch resistance | 0.986 to 1.011 | 0.991 | ff_cold | extracted leg |
+| block | area | extracted wiring | row | limit | worst | where |
+|---|---|---|---|---|---|---|
+| core | 1996.0 um2 | 281.6 fF | channel A less channel B delay, rising | within 1 ns | 0.753 ns | ss_cold |
+| core | | | channel A less channel B delay, falling | within 1 ns | 0.097 ns | ss_cold |
+| output leg | 163,287 um2 | 6,489 fF | pull-up over pull-down branch resistance | 0.986 to 1.011 | 0.991 | ff_cold |
+| predriver | 3561.1 um2 | 373.6 fF | gate 10-90 % edge into the legs | at most 3 ns | 0.742 ns | tt |
+| sense comparator | 4425.0 um2 | 62.5 fF | rising threshold | 35 to 65 % of vdd | 56.4 % | ss_cold |
+| sense comparator | | | falling threshold | 35 to 65 % of vdd | 43.9 % | ff_cold |
+| control shifter | 1198.4 um2 | 113.1 fF | out with vddl at 0 V | at most 0.1 V | 0.7 uV | ff_cold |
 
-Both legs were also run from their schematics beside the extractions (`signoff sim` on a copy of
-signoff/shadrv.toml without the legs' layout key, drawn core in both), as listed below.
-
-| figure | corner | schematic legs | extracted legs |
-|---|---|---|---|
-| differential swing | ss_hot | 8.767 Vpp | 8.767 Vpp |
-| differential 10-90 % edge | ss_hot | 94.85 ns | 95.00 ns |
-| output excursion past a rail | ff_cold | 0.056 V | 0.034 V |
-| diagonal lead | ff_cold | 25.3 ps | 20.1 ps |
-
-The burst at both frequencies and one second-cycle edge are plotted below from the CI run (tt,
-extracted core and legs). The two legs cross vdd/2 together, and the ring-down after the brake
+The burst at both frequencies and one second-cycle edge are plotted below from the same run (tt,
+every block extracted). The two legs cross vdd/2 together, and the ring-down after the brake
 stays far below the +0.8 vdd count threshold.
 
 ![core layout](doc/img/core_layout.png)
 
 ![output leg layout](doc/img/halfbridge_layout.png)
 
+![predriver layout](doc/img/predriver_layout.png)
+
+![sense comparator layout](doc/img/sense_layout.png)
+
+![control shifter layout](doc/img/lsctl_layout.png)
+
 ![8-cycle bursts at tt](doc/img/burst_tt.png)
 
 ![second-cycle rising edge at tt](doc/img/edge_tt.png)
 
-Five planted faults (tests/faults) are checked by `signoff run`: the half-bridge's hold
+Six planted faults (tests/faults) are checked by `signoff run`: the half-bridge's hold
 capacitor left out of its schematic and its layout script, and a predriver pull-down stage at a
-quarter of its width (both caught by the rail-excursion row), leg A's pull-down chain enabled by
-the brake line (test signature), the sense bits latched one step early (logic bench), and the
-NOR pull-up contacts left out of the core's layout (LVS). doc/datasheet.md is the datasheet.
+quarter of its width in its schematic and its layout script (both caught by the rail-excursion
+row), leg A's pull-down chain enabled by the brake line (test signature), the sense bits latched
+one step early and the brake hold before listen cut to one clock (both caught by the logic
+bench), and the NOR pull-up contacts left out of the core's layout (LVS). doc/datasheet.md is
+the datasheet.
 
 ## 5 Building and testing
 
@@ -207,7 +233,7 @@ faults and 450 s for the leg's DRC.
 | folder | contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the top shadrv |
-| layout/ | the layout scripts of the core and the output leg (klayout.db), their shared shapes, and the finger merge of the leg's extraction |
+| layout/ | the layout scripts of every analog block (klayout.db), their shared shapes, and the finger merge of the extractions of the leg and the predriver |
 | rtl/ | the control logic |
 | benches/ | ngspice benches, one a figure group, and their shared fixtures in benches/lib |
 | meas/ | the figures that the whole-circuit benches print, taken from their records |

@@ -159,31 +159,49 @@ The corners are tt (5.0 V, 1.8 V, 27 C), ss_cold (4.5 V, 1.62 V, -40 C), ss_hot 
 low resistor and capacitor models. The load is the Butterworth-Van Dyke model of the transducer
 (C0 1 nF, Cm 0.1 nF, Rm 2 kOhm, Lm 158 mH at 40 kHz or 2.81 mH at 300 kHz) with both sense
 dividers. The table gives the least and greatest figure over the corners, the typical one at tt
-and the limit. Every figure is from `signoff run signoff/shadrv.toml` in the clean-clone CI run
-of 2026-12-23, with the core and both output legs simulated from their extracted layouts and the
-other blocks from their schematics.
+and the limit. Every figure is from `signoff run signoff/shadrv.toml` in a clean-clone run of
+`.ci/run` on 2026-12-23 (commit 389c9d4), with every analog block simulated from its extracted
+layout.
 
 | parameter | conditions | min | typ | max | limit | source |
 |---|---|---|---|---|---|---|
 | burst cycles | en high at 8 rising edges, 40 and 300 kHz | 8 | 8 | 8 | exactly 8 | extracted |
-| skew, outp rising | mean of 30 mismatch samples | -0.55 ns | -0.16 ns | +0.20 ns | | extracted |
-| skew, outp rising | 3 sigma bound about the mean, worst corner | | | -0.67 ns | within 5 ns (stretch 2 ns) | extracted |
-| skew, outp falling | mean of 30 mismatch samples | -0.20 ns | +0.16 ns | +0.55 ns | | extracted |
-| skew, outp falling | 3 sigma bound about the mean, worst corner | | | 0.68 ns | within 5 ns (stretch 2 ns) | extracted |
-| dead time at the output gates | 300 kHz load, every gap of a 3-cycle burst | 12.6 ns | 21.0 ns | 35.7 ns | at least 2 ns | extracted |
-| diagonal lead, PMOS over NMOS turn-on | each gate 1 V from its off rail, ff_cold | | | 20.1 ps | within 30 ps | extracted |
-| differential swing | 300 kHz load, vdd 4.5 V | 8.77 Vpp | 8.82 Vpp | 8.85 Vpp | at least 8.6 Vpp | extracted |
-| differential 10-90 % edge | 300 kHz load | 60.1 ns | 73.8 ns | 95.0 ns | at most 150 ns | extracted |
+| skew, outp rising | mean of 30 mismatch samples | -0.54 ns | -0.16 ns | +0.20 ns | | extracted |
+| skew, outp rising | 3 sigma bound about the mean, worst corner | | | -0.65 ns | within 5 ns (stretch 2 ns) | extracted |
+| skew, outp falling | mean of 30 mismatch samples | -0.19 ns | +0.16 ns | +0.55 ns | | extracted |
+| skew, outp falling | 3 sigma bound about the mean, worst corner | | | 0.67 ns | within 5 ns (stretch 2 ns) | extracted |
+| dead time at the output gates | 300 kHz load, every gap of a 3-cycle burst | 12.6 ns | 21.1 ns | 35.7 ns | at least 2 ns | extracted |
+| diagonal lead, PMOS over NMOS turn-on | each gate 1 V from its off rail, ff_cold | | | 21.7 ps | within 30 ps | extracted |
+| differential swing | 300 kHz load, vdd 4.5 V | 8.77 Vpp | | 8.85 Vpp | at least 8.6 Vpp | extracted |
+| differential 10-90 % edge | 300 kHz load | 60.1 ns | | 95.0 ns | at most 150 ns | extracted |
 | vdd current | 300 kHz, continuous drive, tt | | 8.14 mA | | at most 17 mA | extracted |
-| power-down vdd current | 125 C, vdd 5.5 V, vddl 1.98 V | 0.046 uA | 0.095 uA | 0.23 uA | at most 2 uA | extracted |
-| power-down vdd and vddl current | 125 C, vdd 5.5 V, vddl 1.98 V | 0.049 uA | 0.10 uA | 0.28 uA | at most 2 uA | extracted |
-| lowest output | burst, brake and 0.8 ms of ring-down | -0.054 V | -0.052 V | -0.038 V | at least -0.3 V | extracted |
-| highest output, less vdd | burst, brake and 0.8 ms of ring-down | 0.032 V | 0.043 V | 0.051 V | at most 0.3 V | extracted |
-| rail excursion during edges | 300 kHz load | 0.024 V | 0.034 V | 0.036 V | at most 0.3 V | extracted |
-| lowest output after pd | pd at the motional peak, 40 kHz | -0.096 V | -0.093 V | -0.066 V | at least -0.3 V | extracted |
-| highest output after pd, less vdd | pd at the motional peak, 40 kHz | 0.034 V | 0.043 V | 0.051 V | at most 0.3 V | extracted |
-| gate overlap during supply ramps | ss_cold and ff_cold | 0 ns | | 0 ns | 0 ns | extracted |
-| peak vdd current during supply ramps | ss_cold and ff_cold, edge current into C0 | 263 mA | | 424 mA | | extracted |
+| power-down vdd current | 125 C, vdd 5.5 V, vddl 1.98 V | 0.044 uA | | 0.22 uA | at most 2 uA | extracted |
+| power-down vdd and vddl current | 125 C, vdd 5.5 V, vddl 1.98 V | 0.047 uA | | 0.27 uA | at most 2 uA | extracted |
+| lowest output | burst, brake and 0.8 ms of ring-down | -0.054 V | | -0.038 V | at least -0.3 V | extracted |
+| highest output, less vdd | burst, brake and 0.8 ms of ring-down | 0.008 V | | 0.018 V | at most 0.3 V | extracted |
+| rail excursion during edges | 300 kHz load | 0.001 V | | 0.029 V | at most 0.3 V | extracted |
+| lowest output after pd | pd at the motional peak, 40 kHz | -0.096 V | | -0.066 V | at least -0.3 V | extracted |
+| highest output after pd, less vdd | pd at the motional peak, 40 kHz | 0.009 V | | 0.014 V | at most 0.3 V | extracted |
+| gate overlap during supply ramps | ss_cold and ff_cold, both records | 0 ns | | 0 ns | 0 ns | extracted |
+| peak vdd current during supply ramps | ss_cold and ff_cold, edge current into C0 | 259 mA | | 418 mA | | extracted |
+
+Listen and active damping are judged by the figures below, from the same run, at every corner.
+The current into outp in listen is not met at ss_hot and is on the pending list.
+
+| parameter | conditions | min | typ | max | limit | source |
+|---|---|---|---|---|---|---|
+| echo loss at outp in listen | against the transducer alone, 39 to 41 kHz | 0.185 dB | 0.204 dB | 0.230 dB | at most 0.5 dB | extracted |
+| step at outp when leg A is released | within 10 us of the release | 4.89 mV | 6.06 mV | 6.72 mV | at most 10 mV | extracted |
+| current into outp in listen | outp at -0.2 V and +0.2 V | 0.145 uA | 0.195 uA | 3.68 uA (ss_hot) | at most 1 uA | extracted |
+| lowest output, burst with listen high | through leg A's release, 40 and 300 kHz | -0.065 V | | -0.041 V | at least -0.3 V | extracted |
+| blind time, braked, count of 32 | 40 kHz / 300 kHz | | 837.5 / 111.6 us | | | extracted |
+| blind time, damped, count of 4 | 40 kHz / 300 kHz | | 132.2 / 17.0 us | | | extracted |
+| blind time, damped over braked | 40 and 300 kHz | 0.152 | | 0.158 | at most 1/3 | extracted |
+| lowest and highest output less vdd, damped burst | across the phase jump | -0.054 V | | 0.038 V | -0.3 V to 0.3 V | extracted |
+| dead time, damped burst | across the phase jump | 12.6 ns | | 35.8 ns | at least 2 ns | extracted |
+
+The blind times agree within 0.1 us at every corner, because leg A is within 0.1 V of ground
+when it is released in both cases.
 
 The test mode and the control logic are judged by the figures below, from the same run. The
 signature is taken on transistors with the sequencer co-simulated, and the slacks from the
@@ -192,14 +210,15 @@ routed logic (sky130hd, stock OpenROAD flow, slow and fast corners, 5 % derate).
 | parameter | conditions | min | typ | max | limit | source |
 |---|---|---|---|---|---|---|
 | signature bits in error | 1 MHz, 50 pF on each output, every corner | 0 | 0 | 0 | 0 | extracted |
-| setup slack | 1 MHz clock, ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 | | | 5.98 ns | at least 0 | routed logic |
-| hold slack | same | | | 0.242 ns | at least 0 | routed logic |
+| setup slack | 1 MHz clock, ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 | | | 5.885 ns | at least 0 | routed logic |
+| hold slack | same | | | 0.236 ns | at least 0 | routed logic |
+| reset mask margin | each clear's mask against a pulse through a cleared flop, same corners | | | 0.369 ns | at least 0 | routed logic |
 | route and antenna violations | | | | 0 | 0 | routed logic |
-| unknown outputs after reset | burst idle, en high, pd, test | | | 0 | 0 | RTL (Icarus) |
-| failed checks around the model | bursts, brake, pd, test signature | | | 0 | 0 | model |
+| unknown outputs after reset | burst idle, en high, pd, test, listen, listen with damped, damped | | | 0 | 0 | RTL (Icarus) |
+| failed checks around the model | bursts, brake, pd, test signature, listen | | | 0 | 0 | model |
 
-The skew's mean follows the corner and its 3 sigma about that mean is 0.06 to 0.13 ns. The mean's
-sign follows the legs' common mode at the crossing, 5.8, -6.4, 13.8 and 14.2 mV from vdd/2 at
+The skew's mean follows the corner and its 3 sigma about that mean is 0.06 to 0.10 ns. The mean's
+sign follows the legs' common mode at the crossing, 5.9, -6.3, 13.8 and 14.3 mV from vdd/2 at
 tt, ss_cold, ss_hot and ff_cold, which the ratio of pull-up to pull-down branch resistance sets.
 
 Skew over the 30 mismatch samples at each corner and frequency is plotted below.
@@ -220,15 +239,14 @@ The model bench characterises the blocks at the corner (the core from its extrac
 predriver, a half-bridge and the sense comparator), writes the parameter file, runs the model
 in Icarus and the whole circuit on transistors, and compares each leg's propagation delay from
 its request (req_a, req_b) to its 50 % crossing. The table gives the model and transistor delays
-from `signoff sim signoff/shadrv.toml model` at each corner on 2026-12-23, with the core and both
-legs extracted.
+from the same CI run at each corner, with every block extracted.
 
 | corner | leg A rise (model / transistors) | leg A fall | leg B rise | leg B fall | largest error |
 |---|---|---|---|---|---|
-| tt | 46.82 / 47.03 ns | 46.98 / 47.08 ns | 46.78 / 46.98 ns | 47.02 / 47.13 ns | 0.46 % |
-| ss_cold | 55.07 / 55.28 ns | 54.80 / 54.87 ns | 55.00 / 55.19 ns | 54.88 / 54.96 ns | 0.38 % |
-| ss_hot | 69.10 / 69.34 ns | 69.63 / 69.78 ns | 69.04 / 69.25 ns | 69.70 / 69.88 ns | 0.36 % |
-| ff_cold | 33.42 / 33.58 ns | 33.70 / 33.73 ns | 33.39 / 33.55 ns | 33.73 / 33.77 ns | 0.48 % |
+| tt | 46.91 / 47.14 ns | 47.07 / 47.18 ns | 46.88 / 47.08 ns | 47.11 / 47.24 ns | 0.48 % |
+| ss_cold | 55.17 / 55.39 ns | 54.90 / 54.97 ns | 55.10 / 55.30 ns | 54.97 / 55.07 ns | 0.40 % |
+| ss_hot | 69.22 / 69.49 ns | 69.76 / 69.93 ns | 69.17 / 69.40 ns | 69.82 / 70.02 ns | 0.39 % |
+| ff_cold | 33.49 / 33.66 ns | 33.77 / 33.81 ns | 33.46 / 33.63 ns | 33.80 / 33.85 ns | 0.50 % |
 
 The limit is 5 % at every corner. One edge of both is plotted below.
 
@@ -258,9 +276,18 @@ In the first `make longburst` run, with no mismatch applied, the even-order cont
 
 ## 6 Layout
 
-Two blocks are drawn with klayout.db and checked by their own configurations, with zero DRC
+Every analog block is drawn with klayout.db and checked by its own configuration, with zero DRC
 errors in the kit's KLayout deck and in Magic's full rules and an LVS match. Every whole-circuit
-figure of section 4 simulates both from their extractions.
+figure of section 4 simulates all of them from their extractions. The areas and extracted wiring
+capacitances are given below, from the CI run of section 4.
+
+| block | drawn by | area | extracted wiring | devices in the whole-circuit decks |
+|---|---|---|---|---|
+| core | layout/core.py | 1996.0 um2 (38.26 x 52.17 um) | 281.6 fF | 168 transistors (halves and dummies) |
+| output leg, placed twice | layout/halfbridge.py | 163,287 um2 (407.2 x 401.0 um) | 6,489 fF | 5 transistors, 17 resistors, 1 MIM (fingers merged) |
+| predriver, placed twice | layout/predriver.py | 3561.1 um2 | 373.6 fF | 30 transistors (58 fingers merged) |
+| sense comparator, placed twice | layout/sense.py | 4425.0 um2 | 62.5 fF | 8 transistors, 16 resistors |
+| control shifter, placed three times | layout/lsctl.py | 1198.4 um2 | 113.1 fF | 23 transistors |
 
 The core (layout/core.py, `signoff run signoff/core.toml`) is one flat cell in three stacked
 sections, the delay line, the rest of the 1.8 V logic and the 5 V shifters. Every matched device
@@ -280,8 +307,21 @@ fingers merged (5 transistors a leg, every extracted capacitor kept). The metal 
 0.23 Ohm to the pull-up branch and 0.29 Ohm to the pull-down branch, worked out from the drawn
 geometry. The block figures are given below.
 
-Block figures are in README section 4 and in the design notes, sections 8 and 11.
+The predriver, the sense comparator and the control shifter are each an NMOS row and a mirrored
+PMOS row, with one met1 track a net in a channel between them, tap rows within 15 um of every
+diffusion and hvi over every 5 V device. The control shifter's leaker stack of sixteen 20 um gates
+is folded into eight strips, and the sense divider's sixteen 80 um resistors are stacked below the
+NMOS row. The predriver's last-stage NMOS that discharges the pull-up gate was set on the drawn
+predriver and legs (36 um, where 48 um gave a 40 ps diagonal lead at ff_cold).
+
+Block figures are in README section 4 and in the design notes, sections 8, 11 and 14.
 
 ![core layout](img/core_layout.png)
 
 ![output leg layout](img/halfbridge_layout.png)
+
+![predriver layout](img/predriver_layout.png)
+
+![sense comparator layout](img/sense_layout.png)
+
+![control shifter layout](img/lsctl_layout.png)
