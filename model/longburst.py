@@ -255,8 +255,13 @@ def blind_run(corner, source, out, damping):
         length, jump = damping[frequency]
         cases = {}
         for case, inverted in (("brake", 0.0), ("damped", length)):
-            cases[case] = run_listen(folder, source, os.path.join(folder, f"{case}_{tag}.txt"),
-                                     load, frequency, inverted, case, jump)
+            # A ring that never settles in the record is a result of the run, so
+            # it is kept and printed, and the run then ends with an error.
+            try:
+                cases[case] = run_listen(folder, source, os.path.join(folder, f"{case}_{tag}.txt"),
+                                         load, frequency, inverted, case, jump)
+            except MeasureError as problem:
+                cases[case] = {"error": str(problem)}
         results.append((frequency, length, jump, damping_length(frequency, values), cases))
     return corner, results
 
@@ -318,15 +323,25 @@ def print_blind(outcomes, transistors, source):
           f"damping and jump as the damp bench, estimate from the load's time constant)")
     print(f"{'corner':<8} {'kHz':>4} {'damping us':>10} {'jump us':>7} {'estimate us':>11} "
           f"{'brake us':>9} {'damped us':>9} {'peak damped mV':>14}")
+    problems = []
     for corner, results in outcomes:
         for frequency, length, jump, estimate, cases in results:
-            brake, damped = cases["brake"], cases["damped"]
+            cells = []
+            for case in ("brake", "damped"):
+                if "error" in cases[case]:
+                    cells.append(f"{'failed':>9}")
+                    problems.append(f"{corner} {frequency / 1e3:g} kHz {case}: {cases[case]['error']}")
+                else:
+                    cells.append(f"{cases[case]['blind'] * 1e6:9.1f}")
+            peak = cases["damped"].get("peak")
             print(f"{corner:<8} {frequency / 1e3:4.0f} {length * 1e6:10.3f} {jump * 1e6:7.3f} "
-                  f"{estimate * 1e6:11.3f} {brake['blind'] * 1e6:9.1f} "
-                  f"{damped['blind'] * 1e6:9.1f} {damped['peak'] * 1e3:14.1f}")
+                  f"{estimate * 1e6:11.3f} {cells[0]} {cells[1]} "
+                  + (f"{peak * 1e3:14.1f}" if peak is not None else f"{'':>14}"))
+    for problem in problems:
+        print(f"  {problem}")
     if not transistors:
         print(f"transistors at tt: none ({source})")
-        return
+        return problems
     for frequency in FREQUENCIES:
         cells = []
         for case in ("brake", "damped"):
@@ -335,6 +350,7 @@ def print_blind(outcomes, transistors, source):
         print(f"{'tt spice':<8} {frequency / 1e3:4.0f} {'':>10} {'':>7} {'':>11} "
               f"{cells[0]} {cells[1]}")
     print(f"transistors from {source}")
+    return problems
 
 
 def main(argv=None):
@@ -394,7 +410,8 @@ def main(argv=None):
             corner, os.path.join(args.params, corner, "model_params.txt"), args.out, damping),
             corners))
     transistors, source = transistor_blind()
-    print_blind(blind, transistors, source)
+    if print_blind(blind, transistors, source):
+        raise BenchError("a blind time could not be measured, see the table")
 
 
 if __name__ == "__main__":

@@ -222,11 +222,17 @@ targets are listed below. CI runs `make layout` as part of `make test` and none 
 
 The block benches nop, lsctl, ratio, stage, bleed, sense and junction are design aids for
 `signoff sim`. No row uses them, so `signoff run` and CI do not run them. `.ci/run` installs what the tests use
-and calls `make test`. On a clean clone with an empty HOME and only the system directories on
-PATH, pinned to two cores, it took 3874 s of wall time and 7720 s of CPU time (2026-12-23), and
-every configuration ended SIGNOFF PASS. signoff's report of that run gives 3854 s for the core's
-rows (30 mismatch samples at three corners), 3062 s for the whole circuit's rows, 411 s for its
-faults and 450 s for the leg's DRC.
+and calls `make test`. On a clean clone of commit f6ae1d9 with an empty HOME and only the system
+directories on PATH, on eight cores, it took 2440 s of wall time and 13670 s (228 minutes) of CPU
+time (2026-12-23). The five drawn blocks' configurations ended SIGNOFF PASS, and
+signoff/shadrv.toml ended SIGNOFF OPEN with 36 of its 37 rows met, all five faults caught, and
+listen_pin_current on the pending list. signoff's report gives 1955 s for the whole circuit's rows,
+438 s for its faults and 1728 s for the core's rows. The supply-ramp records, the longest runs,
+took 9.9 to 17.6 minutes each with every core busy. The next commit shortened the skew and gate-drive
+records with every figure unchanged (checked on two mismatch samples at tt and on the gate-drive
+bench at ff_cold), which saves about a third of the skew runs' time. No run pinned to two cores
+was made of this version. The CPU time says that two cores would need about 114 minutes,
+close to the 120-minute limit and past the 100 minutes aimed at.
 
 ## 6 Layout of the repository
 

@@ -45,8 +45,8 @@ The IP's pins are listed below.
 | pd | input | 1.8 V | power-down, high turns all four output devices off |
 | test | input | 1.8 V | selects the test-mode sequencer |
 | rst_n | input | 1.8 V | reset, active low |
-| listen | input | 1.8 V | hands leg A to a receiver between bursts (section 3.5); clk must run between bursts |
-| damped | input | 1.8 V | short brake hold before listen, for a damped burst (section 3.6) |
+| listen | input | 1.8 V | hands leg A to a receiver between bursts (section 3.5). clk must run between bursts while listen is used |
+| damped | input | 1.8 V | brake hold before listen of 4 clocks in place of 32, for a damped burst (section 3.6). After an undamped 40 kHz burst it releases leg A into about 4.7 V of ring (by arithmetic), which clamps at the drain junctions |
 | sig[9:0] | output | 1.8 V | test signature, two sense bits for each of five steps |
 | done | output | 1.8 V | signature complete |
 | outp, outn | output | 5 V | bridge legs A and B |
@@ -257,22 +257,37 @@ worst skew (3 sigma bound) of the sign-off run and the core's channel delay diff
 corner, runs 200 cycles at 40 and 300 kHz and gives the DC and even-order content of outp - outn
 over the last 100 cycles against the fundamental. The core configuration has no ss_hot corner,
 so ss_hot takes ss_cold's channel difference. The figures below are from `make longburst` on
-2026-12-23, with the skew and channel figures of the clean-clone CI run of that day (core and
-legs extracted).
+2026-12-23, with the skew and channel figures of the clean-clone CI run of section 4 (every
+block extracted).
 
 | corner | burst | skew applied, rising / falling | DC | 2nd harmonic | 4th harmonic |
 |---|---|---|---|---|---|
-| tt | 40 kHz | -0.234 / +0.249 ns | -96.1 dB | -86.5 dB | -87.1 dB |
-| tt | 300 kHz | -0.234 / +0.249 ns | -76.1 dB | -69.8 dB | -70.0 dB |
-| ss_cold | 40 kHz | +0.288 / -0.294 ns | -83.2 dB | -79.8 dB | -79.2 dB |
-| ss_cold | 300 kHz | +0.288 / -0.294 ns | -67.3 dB | -61.8 dB | -62.0 dB |
-| ss_hot | 40 kHz | -0.668 / +0.677 ns | -89.5 dB | -80.2 dB | -80.7 dB |
-| ss_hot | 300 kHz | -0.668 / +0.677 ns | -69.7 dB | -63.4 dB | -63.7 dB |
-| ff_cold | 40 kHz | -0.348 / +0.360 ns | -105.9 dB | -91.3 dB | -92.5 dB |
-| ff_cold | 300 kHz | -0.348 / +0.360 ns | -82.0 dB | -75.1 dB | -75.4 dB |
+| tt | 40 kHz | -0.230 / +0.248 ns | -96.4 dB | -86.6 dB | -87.3 dB |
+| tt | 300 kHz | -0.230 / +0.248 ns | -76.3 dB | -69.9 dB | -70.1 dB |
+| ss_cold | 40 kHz | +0.278 / -0.291 ns | -83.6 dB | -80.1 dB | -79.6 dB |
+| ss_cold | 300 kHz | +0.278 / -0.291 ns | -67.7 dB | -62.1 dB | -62.3 dB |
+| ss_hot | 40 kHz | -0.651 / +0.671 ns | -89.4 dB | -80.5 dB | -81.0 dB |
+| ss_hot | 300 kHz | -0.651 / +0.671 ns | -69.9 dB | -63.6 dB | -64.0 dB |
+| ff_cold | 40 kHz | -0.349 / +0.361 ns | -106.3 dB | -91.3 dB | -92.5 dB |
+| ff_cold | 300 kHz | -0.349 / +0.361 ns | -82.0 dB | -75.1 dB | -75.4 dB |
 
-In the first `make longburst` run, with no mismatch applied, the even-order content stayed below
+In an earlier `make longburst` run, with no mismatch applied, the even-order content stayed below
 -110 dB, so the applied skew and channel difference set these figures.
+
+`make longburst` also runs an 8-cycle burst with listen high through the model, braked with the
+count of 32 and damped with the damp bench's drive and the count of 4, and gives the blind time
+beside the damp bench's figures at tt from the same CI run. The model agrees with the transistors
+everywhere but on the damped 40 kHz burst, as the table below shows.
+
+| corner | burst | braked, model | damped, model | braked, transistors at tt | damped, transistors at tt |
+|---|---|---|---|---|---|
+| every corner | 40 kHz | 837.5 us | not settled within 1 ms | 837.5 us | 132.2 us |
+| every corner | 300 kHz | 111.6 to 111.7 us | 17.0 us | 111.6 us | 17.0 us |
+
+The 40 kHz drive cancels the ring to about 0.3 % on transistors, which depends on the ring's
+phase at the end of the burst to within a few degrees. The model's ring after that drive is
+about 0.3 V peak at outp and does not settle within 0.1 V in its record, so the model does not
+serve the 40 kHz damping length, which stays the damp bench's.
 
 ## 6 Layout
 

@@ -575,3 +575,31 @@ with fewer blocks extracted).
 control shifter are each an NMOS row and a mirrored PMOS row with one met1 track a net in a channel
 between them. The row and channel code lives in layout/predriver.py, which the other two scripts
 import.
+
+## 15 Model of the damped ring
+
+**The model does not reproduce the 40 kHz cancellation.** With the damp bench's drive (83.1 us
+after the skipped edge, long half lengthened by 0.83 us) the model leaves about 0.3 V of ring at
+outp after the damped 40 kHz burst, which does not settle within 0.1 V in the record, at every
+corner (`make longburst`, 2026-12-23). Its braked blind times (837.5 us at 40 kHz, 111.6 to
+111.7 us at 300 kHz) and its damped 300 kHz figure (17.0 us) match the damp bench. With an exact
+jump and 85.5 us of drive, the length that the load's time constant gives, the model read 291 us
+at tt, while the transistors with an exact jump kept 190 uA of ring. The drive cancels the ring
+to about 0.3 %, so the residual follows the ring's phase at the end of the burst to within a few
+degrees, which neither the model's edge timing nor its lumped branches carry that closely. The
+40 kHz damping length stays the damp bench's, and `make longburst` prints the model's case as
+failed.
+
+## 16 CI time
+
+**CPU time past its budget.** The first clean-clone run of `.ci/run` with every block extracted
+and the listen and damping rows (commit 389c9d4, eight cores, 2026-12-23) took 2619 s of wall
+time and 14450 s of CPU time, against 7720 s for the previous version pinned to two cores. The
+new rows add the damp bench (8 runs of 72 clocks each, the longest piece of new work), the listen
+bench and the gate-drive row, and every whole-circuit run grew with the extracted predriver,
+sense comparators and control shifters (580 capacitors in place of 328). Two cuts keep every
+figure as it was. The skew record ends a tenth of a period after the second cycle's falling edge
+(1.6 periods in place of 2.3), and the gate-drive record 0.3 us after its last edge. The listen
+fault, which reran four damp runs, is caught on the logic bench instead. A fault run there
+showed that on transistors the early release makes the damp bench's blind time unmeasurable, so
+the damp run gives no figure at all.
