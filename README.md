@@ -229,7 +229,7 @@ signoff/shadrv.toml ended SIGNOFF OPEN with 36 of its 37 rows met, all five faul
 listen_pin_current on the pending list. signoff's report gives 1955 s for the whole circuit's rows,
 438 s for its faults and 1728 s for the core's rows. The supply-ramp records, the longest runs,
 took 9.9 to 17.6 minutes each with every core busy. The next commit shortened the skew and gate-drive
-records with every figure unchanged (checked on two mismatch samples at tt and on the gate-drive
+records with every figure unchanged (checked on two mismatch samples at tt and ff_cold, both frequencies, and on the gate-drive
 bench at ff_cold), which saves about a third of the skew runs' time. No run pinned to two cores
 was made of this version. The CPU time says that two cores would need about 114 minutes,
 close to the 120-minute limit and past the 100 minutes aimed at.
