@@ -20,7 +20,7 @@ BUILD    := build
 SYNTH_SCRIPT := read_slang $(RTL); synth -top shadrv_ctrl; check -assert; \
   select -assert-none t:$$*latch* t:$$*dlatch* t:$$*sr* %u; tee -o $(BUILD)/rtl/shadrv_ctrl.stat stat
 
-.PHONY: all rtl sim test unit rtltest logicbench synth signoff plots pdpeak crossings clean
+.PHONY: all rtl sim test unit rtltest logicbench synth signoff plots pdpeak crossings rampfull clean
 
 all: rtl
 
@@ -136,6 +136,13 @@ crossings: rtl layout
 	$(SIGNOFF) sim sweeps/passives.toml burst --corner $(PASSIVE_CORNERS) --at fburst=40e3,300e3 -j $(CROSSINGS_JOBS) --out $(BUILD)/crossings/burst
 	$(SIGNOFF) sim sweeps/passives.toml sense --corner $(PASSIVE_CORNERS) -j $(CROSSINGS_JOBS) --out $(BUILD)/crossings/sense
 	$(SIGNOFF) sim sweeps/passives.toml deadtime --corner $(PASSIVE_CORNERS) -j $(CROSSINGS_JOBS) --out $(BUILD)/crossings/deadtime
+
+# the supply-ramp bench's full records (cut = 0) beside the cut ones that CI
+# judges, at the two corners of its row; each full record takes 10 to 25 minutes
+rampfull: RAMP_JOBS ?= 4
+rampfull: rtl layout
+	$(SIGNOFF) sim signoff/shadrv.toml ramp --corner ss_cold,ff_cold --at part=1,2 --at cut=0 -j $(RAMP_JOBS) --out $(BUILD)/rampfull/full
+	$(SIGNOFF) sim signoff/shadrv.toml ramp --corner ss_cold,ff_cold --at part=1,2 -j $(RAMP_JOBS) --out $(BUILD)/rampfull/cut
 
 # datasheet plots from the last sign-off run (needs matplotlib)
 plots:

@@ -1,4 +1,4 @@
-shadrv burst: eight rising edges with en high, counted through 0.8 ms of ring-down
+shadrv burst: eight rising edges with en high, counted through the ring-down
 * ============================================================================
 * burst.sp                     8-cycle burst with its logic
 * ============================================================================
@@ -19,8 +19,13 @@ Vtest test_in 0 0
 Vlsn  listen_in 0 0
 Vdmp  damped_in 0 0
 
+* The record runs on through the ring-down: 0.8 ms at 40 kHz, five decay
+* times of the motional branch (2 Lm / Rm = 158 us); 0.15 ms at 300 kHz, fifty
+* of its 2.81 us and past the 32-clock brake hold (107 us).
+.param tail = {fburst < 100e3 ? 0.8m : 0.15m}
+
 .save v(outp) v(outn) v(vdd)
-.tran 10n {12 * period + 0.8m} 0 {period / 50}
+.tran 10n {12 * period + tail} 0 {period / 50}
 
 .control
 run

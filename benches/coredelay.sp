@@ -34,7 +34,8 @@ Cw_phb phase_b 0 30f
 * ----------------------------------------------------------------------------
 .control
 save v(vdd) v(vddl) v(req_a) v(req_b) v(phase_a) v(phase_b)
-tran 1n 7.5u
+* The second falling request is at 5.5 us; the record ends 0.1 us later.
+tran 1n 5.6u
 let half  = mean(v(vdd)) / 2
 let halfl = mean(v(vddl)) / 2
 

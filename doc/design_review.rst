@@ -25,7 +25,8 @@ run with ``signoff sim signoff/shadrv.toml BENCH --corner CORNER`` or by ``signo
      - Critical
      - The bridge brakes between bursts (both pull-downs on, pull-ups masked). Bursts are framed
        on rising clock edges, so only whole cycles are sent.
-     - burst bench at 40 and 300 kHz, counting through 0.8 ms after the burst, rows function and
+     - burst bench at 40 and 300 kHz, counting through the ring-down after the burst (0.8 ms at
+       40 kHz, 0.15 ms at 300 kHz), rows function and
        function_typical, with rows output_low and output_high on the outputs' range. Junction
        current is read at the pin by the junction bench on one leg. The power-down case is P2.
    * - R2
@@ -67,7 +68,9 @@ run with ``signoff sim signoff/shadrv.toml BENCH --corner CORNER`` or by ``signo
      - Major
      - A per-leg interlock in the first stage of each predriver chain. The control shifters
        default to masked and released when vddl is absent.
-     - ramp bench at ss_cold and ff_cold (row ramp_overlap), peak vdd current printed.
+     - ramp bench at ss_cold and ff_cold (row ramp_overlap), peak vdd current printed; the
+       judged records are cut to the vddl levels below 1.5 V at the full slope, and `make
+       rampfull` compares them with the full ones.
    * - S1
      - Braking at the end of a burst, with C0 charged to vdd, drives the held leg to about
        -vdd/2.

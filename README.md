@@ -214,6 +214,7 @@ targets are listed below. CI runs `make layout` as part of `make test` and none 
 | `make layout` | draws the core, one output leg, one predriver, one sense comparator and one control shifter into build/gds (GDS is never committed), and merges the parallel fingers of the leg and of the predriver in Magic's extraction into build/layout/, the netlists that the whole circuit simulates |
 | `make pdpeak` | the burst cut short by pd at the motional current's peak, tt, 40 kHz |
 | `make crossings` | the kit's passive corners against the opposite transistor corner (sweeps/passives.toml) |
+| `make rampfull` | the supply-ramp bench's full records (cut = 0) and the cut ones that CI judges, at ss_cold and ff_cold, both parts |
 | `make flow` | the stock OpenROAD flow on the control logic, with its slacks and violations |
 | `make resettest`, `make logicbench` | the reset test and the logic bench around the model |
 | `make params` | the model's tt parameter file, tests/cases/model_params_tt.txt |

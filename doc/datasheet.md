@@ -177,8 +177,8 @@ layout.
 | vdd current | 300 kHz, continuous drive, tt | | 8.14 mA | | at most 17 mA | extracted |
 | power-down vdd current | 125 C, vdd 5.5 V, vddl 1.98 V | 0.044 uA | | 0.22 uA | at most 2 uA | extracted |
 | power-down vdd and vddl current | 125 C, vdd 5.5 V, vddl 1.98 V | 0.047 uA | | 0.27 uA | at most 2 uA | extracted |
-| lowest output | burst, brake and 0.8 ms of ring-down | -0.054 V | | -0.038 V | at least -0.3 V | extracted |
-| highest output, less vdd | burst, brake and 0.8 ms of ring-down | 0.008 V | | 0.018 V | at most 0.3 V | extracted |
+| lowest output | burst, brake and ring-down (0.8 ms at 40 kHz, 0.15 ms at 300 kHz) | -0.054 V | | -0.038 V | at least -0.3 V | extracted |
+| highest output, less vdd | burst, brake and ring-down (0.8 ms at 40 kHz, 0.15 ms at 300 kHz) | 0.008 V | | 0.018 V | at most 0.3 V | extracted |
 | rail excursion during edges | 300 kHz load | 0.001 V | | 0.029 V | at most 0.3 V | extracted |
 | lowest output after pd | pd at the motional peak, 40 kHz | -0.096 V | | -0.066 V | at least -0.3 V | extracted |
 | highest output after pd, less vdd | pd at the motional peak, 40 kHz | 0.009 V | | 0.014 V | at most 0.3 V | extracted |

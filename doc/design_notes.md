@@ -538,7 +538,11 @@ bench at ss_hot (schematic leg):
 The output NMOS alone exceeds the limit, and its width is set by the branch balance, so no size of
 the leg's devices reaches 1 uA. The row stays open. A bias that holds outp a few hundred
 millivolts above ground in listen would keep a 0.2 V echo out of that region (0.028 uA at +0.2 V
-at ss_hot), and is left for a later version.
+at ss_hot), but it moves the level that leg A settles to after its release. Through the 200 kOhm
+or more that the row allows at 0.2 V, C0 and the hold (1.05 nF) charge with a time constant of at
+least 0.21 ms, longer than the damped blind time (132 us at 40 kHz), so such a bias needs leg A
+brought to that level at the release as well. It is left for a later version, and the three
+attempts are the row's out-of-reach records.
 
 ## 14 Predriver, sense comparator and control shifter drawn
 
@@ -603,3 +607,31 @@ figure as it was. The skew record ends a tenth of a period after the second cycl
 fault, which reran four damp runs, is caught on the logic bench instead. A fault run there
 showed that on transistors the early release makes the damp bench's blind time unmeasurable, so
 the damp run gives no figure at all.
+
+**Ramp records cut to the levels that matter.** The supply-ramp record was the longest run (a
+full part 1 at ff_cold took 715 s of CPU on an idle core, 2026-12-24) and set CI's wall time,
+because it spent half of its time switching the bridge at full vddl, as a burst does. On the
+full records of the clean-clone run of f6ae1d9 the gate delays start to stretch below about
+1.6 V and the bridge stops switching at 1.17 V (ss_cold) and 1.04 V (ff_cold). The cut record
+(cut = 1, the default) keeps every ramp's slope and its phase against the clock, and shortens
+only the stretches with vddl at or above 1.5 V, by whole clock periods, to about 20 us of
+switching. The two records agree cycle by cycle (ss_cold part 1: every period's current peak
+within 0.01 mA) until the last three cycles before the bridge stops, where the logic's failure
+depends on the step sequence:
+
+| corner, record | full (CI run of f6ae1d9) | cut (signoff sim, 2026-12-24) |
+|---|---|---|
+| ss_cold, part 1 | 0 ns overlap, 264.1 mA | 0 ns, 258.8 mA |
+| ss_cold, part 2 | 0 ns, 258.8 mA | 0 ns, 258.8 mA |
+| ff_cold, part 1 | 0 ns, 417.7 mA | 0 ns, 416.2 mA |
+| ff_cold, part 2 | 0 ns, 408.2 mA | 0 ns, 408.2 mA |
+
+The four cut runs took 1683 s of CPU together (493 s of wall time on four cores). `make rampfull`
+runs both records.
+
+**Ring-down record at 300 kHz.** The burst bench ran 0.8 ms past the burst at both frequencies,
+five decay times at 40 kHz but 285 at 300 kHz, where the tail held most of the record's points.
+At 300 kHz it now runs 0.15 ms, fifty decay times and past the 32-clock brake hold; the figures
+at tt are unchanged (8 cycles, -0.0516182 V, 0.0103076 V) and the run took 89 s of CPU. The core's
+channel-delay record ends 0.1 us after its second falling request in place of 2 us, with the same
+figures on two mismatch samples at tt and 13 % less CPU.
