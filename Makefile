@@ -20,7 +20,7 @@ BUILD    := build
 SYNTH_SCRIPT := read_slang $(RTL); synth -top shadrv_ctrl; check -assert; \
   select -assert-none t:$$*latch* t:$$*dlatch* t:$$*sr* %u; tee -o $(BUILD)/rtl/shadrv_ctrl.stat stat
 
-.PHONY: all rtl sim test unit rtltest logicbench synth signoff plots pdpeak crossings rampfull clean
+.PHONY: all rtl sim test unit rtltest logicbench synth signoff plots pdpeak crossings rampfull hv clean
 
 all: rtl
 
@@ -143,6 +143,12 @@ rampfull: RAMP_JOBS ?= 4
 rampfull: rtl layout
 	$(SIGNOFF) sim signoff/shadrv.toml ramp --corner ss_cold,ff_cold --at part=1,2 --at cut=0 -j $(RAMP_JOBS) --out $(BUILD)/rampfull/full
 	$(SIGNOFF) sim signoff/shadrv.toml ramp --corner ss_cold,ff_cold --at part=1,2 -j $(RAMP_JOBS) --out $(BUILD)/rampfull/cut
+
+# shadrv_hv, the stage on vddh, as first-cut schematics: burst and dead-time
+# benches of the whole stage at every corner and both ends of vddh
+hv: HV_JOBS ?= 4
+hv: rtl layout
+	$(SIGNOFF) sim sweeps/shadrv_hv.toml burst_hv deadtime_hv --corner tt,ss_cold,ss_hot,ff_cold --at vddh=8,10 -j $(HV_JOBS) --out $(BUILD)/hv
 
 # datasheet plots from the last sign-off run (needs matplotlib)
 plots:

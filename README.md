@@ -214,6 +214,7 @@ targets are listed below. CI runs `make layout` as part of `make test` and none 
 | `make layout` | draws the core, one output leg, one predriver, one sense comparator and one control shifter into build/gds (GDS is never committed), and merges the parallel fingers of the leg and of the predriver in Magic's extraction into build/layout/, the netlists that the whole circuit simulates |
 | `make pdpeak` | the burst cut short by pd at the motional current's peak, tt, 40 kHz |
 | `make crossings` | the kit's passive corners against the opposite transistor corner (sweeps/passives.toml) |
+| `make hv` | shadrv_hv, the output stage on a vddh of 8.0 to 10.0 V, as first-cut schematics (sweeps/shadrv_hv.toml): the whole stage's burst and dead-time benches at every corner and both ends of vddh. Its blocks have benches of their own in sweeps/hv_supply.toml, hv_gate.toml and hv_leg.toml |
 | `make rampfull` | the supply-ramp bench's full records (cut = 0) and the cut ones that CI judges, at ss_cold and ff_cold, both parts |
 | `make flow` | the stock OpenROAD flow on the control logic, with its slacks and violations |
 | `make resettest`, `make logicbench` | the reset test and the logic bench around the model |

@@ -79,7 +79,7 @@ the current.
 
 **Fix: replica-biased bleed.** A 0.35/90 res_high_po from the bleed line feeds a diode-connected
 1/1 g5v0d10v5 replica, which holds the bleed's gate a little above threshold. The bleed is
-1000/1 (100 fingers), so the small overdrive still gives 6.3 to 14.7 mA forward at Vds = vdd
+1000/1 (20 fingers of 50 um), so the small overdrive still gives 6.3 to 14.7 mA forward at Vds = vdd
 (5.3 to 13.9 mA before) with 0.11 to 0.17 V in reverse. L = 1 um because at 0.5 um barrier
 lowering kept the reverse drop near 0.2 V at any bias. The replica draws 5 to 10 uA a leg from
 vddl while the bleed is on, and nothing from vdd. After pd the outputs now stay within -0.117 V
@@ -635,3 +635,89 @@ At 300 kHz it now runs 0.15 ms, fifty decay times and past the 32-clock brake ho
 at tt are unchanged (8 cycles, -0.0516182 V, 0.0103076 V) and the run took 89 s of CPU. The core's
 channel-delay record ends 0.1 us after its second falling request in place of 2 us, with the same
 figures on two mismatch samples at tt and 13 % less CPU.
+
+## 17 Higher-voltage stage, first cut
+
+shadrv_hv (spice/shadrv_hv.spice) puts the legs on vddh (8.0 to 10.0 V) behind the drawn core and
+control shifters of shadrv. Each pull-up gate swings between vddh and vfl = vddh - vdd, made by
+flreg and collapsed to vddh by hvhold while vdd is absent or pd is asserted. The pull-up request
+crosses into the floating domain through hvls, and the pull-down request passes its replica lsrep,
+so both gates of a diagonal pass one latch flip. Every block is a schematic. The configurations in
+sweeps/ (hv_supply, hv_gate, hv_leg and shadrv_hv) are run by hand and carry no rows yet; CI does
+not run them.
+
+The whole stage was run with its logic and the drawn core at every corner and both ends of vddh
+(`signoff sim sweeps/shadrv_hv.toml deadtime_hv burst_hv --corner tt,ss_cold,ss_hot,ff_cold --at
+vddh=8,10`, 2026-12-24, schematic of the new blocks, core extracted). The lead is the diagonal's
+pull-up over its pull-down, each gate 1 V from its off rail.
+
+| corner | vddh | cycles at 300 kHz | lowest output | highest output less vddh | lead | least dead time |
+|---|---|---|---|---|---|---|
+| tt | 8.0 V | 8 | -0.081 V | 0.002 V | -4.9 ps | 19.2 ns |
+| tt | 10.0 V | 8 | -0.089 V | 0.002 V | 25.2 ps | 19.1 ns |
+| ss_cold | 8.0 V | 8 | -0.058 V | 0.001 V | 6.1 ps | 24.8 ns |
+| ss_cold | 10.0 V | 8 | -0.081 V | 0 V | 44.7 ps | 24.9 ns |
+| ss_hot | 8.0 V | 8 | -0.083 V | 0.000 V | -3.7 ps | 33.0 ns |
+| ss_hot | 10.0 V | 8 | -0.096 V | 0 V | 38.8 ps | 33.0 ns |
+| ff_cold | 8.0 V | 8 | -0.082 V | 0.004 V | -5.8 ps | 11.3 ns |
+| ff_cold | 10.0 V | 8 | -0.087 V | 0.003 V | 17.1 ps | 11.2 ns |
+
+At tt with vddh 10 V the 40 kHz burst also gives 8 cycles (-0.087 V, 0.005 V). The differential
+swing is 19.97 Vpp at 300 kHz and 20.00 Vpp at 40 kHz, vddh draws 16.7 mA over a 300 kHz cycle
+(3.8 mA at 40 kHz) and 0.049 mA idle, and vddh - vfl stays 4.903 to 5.007 V against vdd 5.0 V
+(`signoff sim sweeps/shadrv_hv.toml burst_hv --corner tt --at fburst=40000,300000`).
+
+**Pull-up winning the edge at 10 V.** With the 5 V leg's 650 um NMOS the whole stage went 0.375 V
+past vddh at every falling edge of a leg at tt, although both gates switched within 25 ps of each
+other. At 10 V both switches start an edge in saturation, where the 1800 um PMOS gives 0.52 A and
+the 650 um NMOS 0.39 A, so the floating leg followed the other leg's pull-up through C0 until its
+own NMOS caught up. At 5 V the devices are in triode and the ballast sets the split. The NMOS went
+to 800 um with the pull-down ballast at 116 um a segment: 0.002 V at tt, branch split 1.026 to
+1.032 (750 um with 112 um segments gave the same excursion and a split of 1.041 to 1.045).
+
+**Impact ionisation in the kit's NMOS.** A saturated g5v0d10v5 NMOS with more than about 6 V
+across it conducts 1.4 to 7 times its channel current (6 to 10 V) in the kit's model, into its
+body. The first bleed, two 1000/1 devices straight on the leg, sank 358 mA at tt with out at
+10 V. A cascode at vdd keeps the bleed under about 5 V: 30 mA at out = 10 V and 17.4 mA at
+mid-swing (bleed_hv). The output NMOS itself carries about 0.1 A of body current at a falling
+10 V edge, which its guard ring must collect.
+
+**Foot switch at 10 V.** The bleed's foot switch of shadrv has its gate on out. It now takes out
+through a pass device at vdd, with 0.7 MOhm to vss for when vdd is absent (res_high_po at
+0.35 um is about 1 kOhm/um; the first 350 um gave 0.35 MOhm, not 2).
+
+**hvls start-up and regeneration.** The first latch regenerated 4.5 ns after its input and hovered
+near mid-swing, because its PMOS and the off-side keepers fought the write; the latch PMOS went to
+0.6/0.5 and the keepers to 0.42/2. With the cascode bodies tied to their sources (at vddh the latch
+did not flip) the latch landed on at start-up, so a 5 x 5 um MIM from out_b to vfl makes it land
+off while vfl forms. Static current is leakage only (0.15 nA to 35 nA from vddh, at most 0.54 nA at
+vfl, hvls bench).
+
+**gp_off stuck low.** The keeper of the gp state shifted down (0.42/4) beat its sink (0.42/16), so
+gn never switched; two 0.42/20 in series fixed it.
+
+**Lead across vddh.** hvls keeps more headroom at 10 V, and the first floating stage tripped 26 ps
+later at 8 V than at 10 V at tt (gatedrive_hv, ideal supplies); a PMOS-heavy first stage cut that
+to 18 ps. On the whole stage the lead still moves by 30 to 40 ps from 8 to 10 V.
+
+**Regulator.** A reference current (vdd - Vgs)/R through a long diode is mirrored through an equal
+resistor and a copy of the diode from vddh, so ref = vddh - vdd with the Vgs terms cancelled, and a
+PMOS follower sinks vfl onto it. The first mirror (L = 4) left +0.07 V at tt, because the copy's
+drain sat 2.6 V above the diode's; L = 16 gives +0.005 V. With regen low the off-state diodes still
+added up to a threshold on the follower (0.19 uA), so a foot switch cuts its path (about 1 nA).
+Over vddh 8 and 10 V, vdd 4.5 and 5.5 V and the four corners (flreg bench, 25 pC edges at 300 kHz)
+vddh - vfl - vdd stays -0.169 to +0.024 V, with 24.7 to 42.3 uA from vddh.
+
+**Hold.** The hold engages when the regulator stops and its bleed lifts vfl, 48 to 108 us after pd
+or the loss of vdd, and releases at vdd 2.5 to 3.6 V (hvhold bench). A first version with no vdd
+threshold released at about 1.1 V. Its own vddh current is at most 0.05 uA in every state.
+
+**Open.** These are measured on block benches and stay open for the rows of the stage:
+
+| finding | figure | bench |
+|---|---|---|
+| gate-source past 5.5 V for tens of picoseconds at ff_cold (floating nodes overshoot their rails); shadrv's predriver does the same at vdd 5.5 V | 5.58 to 5.63 V | hvls, gatedrive_hv |
+| the bleed's cascode and pass device with out forced 0.3 V below ground at ff_cold | 5.80 V | ratings_hv |
+| the output PMOS off at 10 V drain-source (one leg exceeds the 2 uA power-down row) | 7.4 to 9.7 uA | operating point of the device alone |
+| gp with 1 nF to ground while vddh ramps up with vdd absent | lags vddh by 5.1 to 6.9 V | hvhold |
+| the bleed at out = vddh, 10 V | 26.7 to 34.4 mA against twice shadrv's 6.3 to 14.7 mA | bleed_hv |
