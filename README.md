@@ -79,7 +79,7 @@ The IP's pins are listed below.
 ## 4 Results
 
 The tables give the worst figure of each row over its corners, from `signoff run` on every
-configuration in a clean-clone run of `.ci/run` on eight cores (2026-12-23, commit 389c9d4,
+configuration in a clean-clone run of `.ci/run` pinned to two cores (2026-12-24, commit daae32d,
 whose circuits, benches and rows are this version's). Every whole-circuit bench simulates every
 analog block from its extracted layout, with the top level's wiring between blocks as estimated
 loads. Skew rows are the 3 sigma bound about the mean of 30 fixed-seed mismatch samples at each
@@ -224,17 +224,14 @@ targets are listed below. CI runs `make layout` as part of `make test` and none 
 
 The block benches nop, lsctl, ratio, stage, bleed, sense and junction are design aids for
 `signoff sim`. No row uses them, so `signoff run` and CI do not run them. `.ci/run` installs what the tests use
-and calls `make test`. On a clean clone of commit f6ae1d9 with an empty HOME and only the system
-directories on PATH, on eight cores, it took 2440 s of wall time and 13670 s (228 minutes) of CPU
-time (2026-12-23). The five drawn blocks' configurations ended SIGNOFF PASS, and
-signoff/shadrv.toml ended SIGNOFF OPEN with 36 of its 37 rows met, all five faults caught, and
-listen_pin_current on the pending list. signoff's report gives 1955 s for the whole circuit's rows,
-438 s for its faults and 1728 s for the core's rows. The supply-ramp records, the longest runs,
-took 9.9 to 17.6 minutes each with every core busy. The next commit shortened the skew and gate-drive
-records with every figure unchanged (checked on two mismatch samples at tt and ff_cold, both frequencies, and on the gate-drive
-bench at ff_cold), which saves about a third of the skew runs' time. No run pinned to two cores
-was made of this version. The CPU time says that two cores would need about 114 minutes,
-close to the 120-minute limit and past the 100 minutes aimed at.
+and calls `make test`. On a clean clone of commit daae32d with an empty HOME and only the system
+directories on PATH, pinned to two cores (taskset -c 0,1), it took 4920 s (82 minutes) of wall time
+and 9795 s (163 minutes) of CPU time (2026-12-24). The five drawn blocks' configurations ended
+SIGNOFF PASS, and signoff/shadrv.toml ended SIGNOFF OPEN with 36 of its 37 rows met, all five
+faults caught, and listen_pin_current on the pending list. Every row's figure is the same as in the
+eight-core run of f6ae1d9 the day before (2440 s of wall time, 13670 s of CPU time), which had the
+full supply-ramp records and 0.8 ms of ring-down at 300 kHz. The supply-ramp records, cut to the
+vddl levels below 1.5 V, took 6.1 to 8.4 minutes each on the two cores.
 
 ## 6 Layout of the repository
 

@@ -160,7 +160,7 @@ low resistor and capacitor models. The load is the Butterworth-Van Dyke model of
 (C0 1 nF, Cm 0.1 nF, Rm 2 kOhm, Lm 158 mH at 40 kHz or 2.81 mH at 300 kHz) with both sense
 dividers. The table gives the least and greatest figure over the corners, the typical one at tt
 and the limit. Every figure is from `signoff run signoff/shadrv.toml` in a clean-clone run of
-`.ci/run` on 2026-12-23 (commit 389c9d4), with every analog block simulated from its extracted
+`.ci/run` on 2026-12-24 (commit daae32d), with every analog block simulated from its extracted
 layout.
 
 | parameter | conditions | min | typ | max | limit | source |
@@ -183,7 +183,7 @@ layout.
 | lowest output after pd | pd at the motional peak, 40 kHz | -0.096 V | | -0.066 V | at least -0.3 V | extracted |
 | highest output after pd, less vdd | pd at the motional peak, 40 kHz | 0.009 V | | 0.014 V | at most 0.3 V | extracted |
 | gate overlap during supply ramps | ss_cold and ff_cold, both records | 0 ns | | 0 ns | 0 ns | extracted |
-| peak vdd current during supply ramps | ss_cold and ff_cold, edge current into C0 | 259 mA | | 418 mA | | extracted |
+| peak vdd current during supply ramps | ss_cold and ff_cold, edge current into C0, cut records | 259 mA | | 416 mA | | extracted |
 
 Listen and active damping are judged by the figures below, from the same run, at every corner.
 The current into outp in listen is not met at ss_hot and is on the pending list.

@@ -636,6 +636,10 @@ at tt are unchanged (8 cycles, -0.0516182 V, 0.0103076 V) and the run took 89 s 
 channel-delay record ends 0.1 us after its second falling request in place of 2 us, with the same
 figures on two mismatch samples at tt and 13 % less CPU.
 
+With the three cuts the clean-clone run of commit daae32d, pinned to two cores with an empty HOME
+(2026-12-24), took 4920 s of wall time and 9795 s of CPU time, with every row's figure as in the
+eight-core run of f6ae1d9 (2440 s of wall time and 13670 s of CPU time on eight cores).
+
 ## 17 Higher-voltage stage, first cut
 
 shadrv_hv (spice/shadrv_hv.spice) puts the legs on vddh (8.0 to 10.0 V) behind the drawn core and
