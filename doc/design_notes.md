@@ -725,3 +725,55 @@ threshold released at about 1.1 V. Its own vddh current is at most 0.05 uA in ev
 | the output PMOS off at 10 V drain-source (one leg exceeds the 2 uA power-down row) | 7.4 to 9.7 uA | operating point of the device alone |
 | gp with 1 nF to ground while vddh ramps up with vdd absent | lags vddh by 5.1 to 6.9 V | hvhold |
 | the bleed at out = vddh, 10 V | 26.7 to 34.4 mA against twice shadrv's 6.3 to 14.7 mA | bleed_hv |
+
+**Benches for the rows of the stage.** Whole-stage benches for most rows of the stage exist in
+sweeps/ (hv_rows_drive, hv_rows_power and hv_rows_ramps), run by hand on 2026-12-24, schematic
+blocks with the core and control shifters extracted. Most were run with 50 fF on the node
+between the gp state sense's two keepers (last paragraph of this section), which the schematic no
+longer has. They are not rows of signoff yet.
+
+| bench | row | figure | met |
+|---|---|---|---|
+| drive_hv | swing at vddh 8.0 V, 300 kHz | 15.58 to 15.73 Vpp (15.3) | yes |
+| drive_hv | edge | 63.1 to 102.7 ns (150) | yes |
+| drive_hv | vddh current at 10 V, 300 kHz, tt | 16.74 mA (34) | yes |
+| drive_hv | excursion past a rail, every corner, both ends of vddh and both crossings | at most 0.027 V (0.3) | yes |
+| vfl_hv | vddh - vfl - vdd, clock stopped in each phase and over a burst | at most 0.151 V (0.3) | yes |
+| testmode_hv | signature bits in error, both ends of vddh | 0 | yes |
+| skew_hv | skew, 4 samples only | 3 sigma bound -2.15 to +2.10 ns (5, stretch 2) | 5 ns yes, stretch no |
+| pdpeak_hv | pd at the motional peak, 40 kHz | -0.132 V low, 0.006 V high (0.3) | yes |
+| pdtotal_hv | power-down current, 125 C, 10 / 5.5 / 1.98 V | 15.3 to 20.2 uA (2) | no |
+| ratings_stage_hv | gate-source, body-source, drain-source of the output path, burst, end and pd | 5.80 V (ff_cold), 4.92 V, 10.25 V (5.5, 5.5, 10.5) | no, gate-source at ff_cold |
+| absent_hv | pull-up gate with vdd absent, pd low and high | within 22 uV of vddh, 0.11 uA, after 54 to 70 us | yes at the end |
+| absent_hv | the same with vddl absent | regulator stays on, 28 to 45 uA from vddh (2) | no |
+| ramp_hv | gate overlap, three orders of the supplies | 6.9 to 23.3 us at ss_cold, 17.1 us at ff_cold | no |
+
+The skew is systematic: the falling leg crosses vddh/2 1.5 to 1.9 ns before the rising one, with
+the common mode at the crossing 0.08 to 0.10 V below vddh/2.
+
+**Power-down current.** The output PMOS, off with 10 V across it, leaks 7.4 to 9.7 uA in the
+kit's model (8.3 uA at tt with out at 0 V, 0.87 uA at 2 V, 0.18 uA at 3 V), and in power-down the
+bleeds hold both legs at ground. Four attempts on one leg and its sense comparator at 125 C: as
+built 8.3 to 9.7 uA a leg; bleed off, the leg floats to 1.1 to 1.3 V and draws 2.3 to 2.6 uA
+(foot-switch resistor and sense divider); with the divider opened as well 1.9 to 2.1 uA; with a
+7 MOhm foot-switch resistor 0.43 to 0.73 uA a leg. A fix needs the sense divider cut in
+power-down and the bleeds released once the motional energy has decayed.
+
+**Supply ramps.** As vddh falls towards vdd + 1 V with vdd present, the regulator reaches its
+floor, the floating swing shrinks and hvls can no longer write its latch (the cascode stops the
+pulled node above the trip point). Leg A's latch froze on at vddh of about 4.7 V, its gate 1.05 to
+1.38 V below vddh, while the gp state shifted down (which trips about 1.4 V below vddh) read it as
+off, so the pull-down switched on under it: 6 mA from vddh at ss_cold, 20 mA at ff_cold. The hold
+must also act while vddh - vdd is below about 2 V. With vddl absent and pd low the regulator keeps
+running, so the hold needs vddl as an input too. Some ff_cold ramp records stop with "timestep
+too small" just after vdd reaches 0 V with vddl up, which was not resolved.
+
+**A node between two long keepers.** The gp state sense has two 0.42/20 PMOS in series as its
+keeper. The node between them has almost no capacitance, and the kit's charge model put each fast
+edge's channel charge on it: -62 V for 2 ns (tt, vddh 10 V), read as 67 V drain-source by the
+ratings bench. Three changes were tried on the whole stage, and each stopped a different run with
+"timestep too small": 50 fF of MIM on that node to vdd (or to vss) stopped continuous drive at
+ff_cold with vdd 4.5 V and vddh 10 V; one 0.42/20 keeper stopped the same run; one 0.42/16 keeper
+ran it (19.659 Vpp, 66.2 ns) but stopped the tt burst at vddh 10 V, with the output NMOS's source
+named. The two keepers without a capacitor ran every whole-stage point tried, including that
+crossing, and stay in the schematic; the ratings figures above were read with the 50 fF to vdd.
