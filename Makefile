@@ -20,7 +20,7 @@ BUILD    := build
 SYNTH_SCRIPT := read_slang $(RTL); synth -top shadrv_ctrl; check -assert; \
   select -assert-none t:$$*latch* t:$$*dlatch* t:$$*sr* %u; tee -o $(BUILD)/rtl/shadrv_ctrl.stat stat
 
-.PHONY: all rtl sim test unit rtltest logicbench synth signoff plots pdpeak crossings rampfull hv clean
+.PHONY: all rtl sim test unit rtltest logicbench synth signoff plots pdpeak crossings rampfull dampstep hv clean
 
 all: rtl
 
@@ -143,6 +143,15 @@ rampfull: RAMP_JOBS ?= 4
 rampfull: rtl layout
 	$(SIGNOFF) sim signoff/shadrv.toml ramp --corner ss_cold,ff_cold --at part=1,2 --at cut=0 -j $(RAMP_JOBS) --out $(BUILD)/rampfull/full
 	$(SIGNOFF) sim signoff/shadrv.toml ramp --corner ss_cold,ff_cold --at part=1,2 -j $(RAMP_JOBS) --out $(BUILD)/rampfull/cut
+
+# the damp bench at its maximum step and at half of it (refine = 2), every
+# corner and both frequencies; the motional current after the stop edge must
+# move by under 10 %. The runs print their rows, which may miss.
+dampstep: DAMP_JOBS ?= 8
+dampstep: rtl layout
+	-$(SIGNOFF) sim signoff/shadrv.toml damp --corner tt,ss_cold,ss_hot,ff_cold --at fburst=40e3,300e3 \
+	  --at refine=1,2 -j $(DAMP_JOBS) --out $(BUILD)/dampstep
+	$(PYTHON) -m meas.stepcheck $(BUILD)/dampstep/spec/damp
 
 # shadrv_hv, the stage on vddh, as first-cut schematics: burst and dead-time
 # benches of the whole stage at every corner and both ends of vddh

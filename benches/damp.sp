@@ -17,16 +17,19 @@ shadrv damp: blind time in listen after a braked burst and after a damped one
 * ----------------------------------------------------------------------------
 * Damping drive
 * ----------------------------------------------------------------------------
-* After eight cycles the clock skips one rising edge, so the IP sees one low
-* half period of a whole clock and drives in anti-phase from then on. The
-* drive ends after damping, on a shortened low half, where the burst's own
-* stop edge masks the pull-ups. jump lengthens the long half, because at
-* 40 kHz the ring at the end of the burst is not in phase with the clock, and
-* an exact half-period jump left about 190 uA of ring that the drive cannot
-* reach. Both values were set at tt for the least ring after the drive (8 uA
-* at 40 kHz) and are the same at every corner.
-.param jump    = {fburst < 100e3 ? 0.83u : 0}
-.param damping = {fburst < 100e3 ? 83.1u : 3.7u}
+* After eight cycles the clock skips one rising edge, so the IP sees a low
+* half as long as one whole clock and jump, and drives in anti-phase from
+* then on. The drive ends damping after the skipped edge, on a shortened low
+* half, where the burst's own stop edge masks the pull-ups. jump sets the
+* phase of the anti-phase drive against the ring and damping its length, and
+* together they null the motional current after the stop edge. They were set
+* at tt on this bench's step and are the same at every corner. From the skipped edge at 40 kHz: clk
+* rises at 12.74, 37.74 and 62.74 us and falls at 25.24, 50.24 and 75.24 us,
+* en falls at 56.49 us, and the stop edge rises at 83.16 us. At 300 kHz: clk
+* rises at 1.667 us and falls at 3.333 us, en falls at 0.833 us, and the stop
+* edge rises at 3.7 us.
+.param jump    = {fburst < 100e3 ? 0.24u : 0}
+.param damping = {fburst < 100e3 ? 83.16u : 3.7u}
 .param whole   = {floor((damping - jump) / period)}
 
 * case timing
@@ -95,9 +98,14 @@ Xload outp outn bvd lm={lm}
 + v(xdut.brk)=0 v(xdut.brk_b)={vdd}
 + v(xdut.gpa)={vdd} v(xdut.gna)=0 v(xdut.gpb)={vdd} v(xdut.gnb)=0
 
-* twelve clocks past the stop edge: release after five, then seven in listen
-.save v(outp) v(outn) v(xdut.gpa) v(xdut.gna) v(xdut.gpb) v(xdut.gnb) v(vdd) v(damped)
-.tran 10n {stop + 12 * period} 0 {period / 50}
+* Twenty clocks past the stop edge: release after five, then fifteen in listen.
+* The maximum step, a period over divisions, resolves the motional ring:
+* halving it (refine = 2) moves the motional current after the stop edge by
+* under 10 % at every corner and both frequencies (make dampstep).
+.param divisions = {fburst < 100e3 ? 1280 : 100}
+.param refine    = 1
+.save v(outp) v(outn) v(xdut.gpa) v(xdut.gna) v(xdut.gpb) v(xdut.gnb) v(vdd) v(damped) i(l.xload.lm)
+.tran 10n {stop + 20 * period} 0 {period / divisions / refine}
 
 .control
 run
@@ -109,8 +117,9 @@ let gpb    = v(xdut.gpb)
 let gnb    = v(xdut.gnb)
 let vdd    = v(vdd)
 let damped = v(damped)
+let im     = i(l.xload.lm)
 set wr_singlescale
 set wr_vecnames
-wrdata damp.txt outp outn gpa gna gpb gnb vdd damped
+wrdata damp.txt outp outn gpa gna gpb gnb vdd damped im
 .endc
 .end

@@ -349,6 +349,25 @@ def blind_time(cols, start, stop, band=LISTEN_BAND):
     return last_edge, release, settle, peak
 
 
+def ring_after_brake(cols, last_edge, release):
+    """Largest motional current over the first whole ring period of the brake that
+    follows the last drive edge, read between two rising zero crossings of im.
+
+    The brake starts where leg B's pull-down gate rises through vdd/2 after the
+    edge; the period must end before leg A's release."""
+    time, current = cols["time"], cols["im"]
+    half = supply_level(cols) / 2
+    brakes = crossings(time, cols["gnb"], half, "rise")
+    brakes = brakes[(brakes > last_edge) & (brakes < release)]
+    if len(brakes) == 0:
+        raise MeasureError(f"no brake between the last drive edge at {last_edge:g} s and the release")
+    zeros = crossings(time, current, 0.0, "rise")
+    zeros = zeros[(zeros > brakes[0]) & (zeros < release)]
+    if len(zeros) < 2:
+        raise MeasureError(f"no whole ring period between the brake at {brakes[0]:g} s and the release")
+    return extreme_between(time, np.abs(current), zeros[0], zeros[1], np.max)
+
+
 def damp(cols):
     """The first burst is braked alone, with listen high, and is judged as the
     burst bench judges its record; the damped pin rises with the second."""
@@ -371,6 +390,7 @@ def damp(cols):
         figures[f"blind_{case}_us"] = blind[case] * UA
         figures[f"release_{case}_us"] = (release - last_edge) * UA
         figures[f"listen_peak_{case}_mv"] = peak * 1e3
+        figures[f"ring_{case}_ua"] = ring_after_brake(cols, last_edge, release) * UA
 
     figures["blind_ratio"] = blind["damped"] / blind["brake"]
 
@@ -400,7 +420,7 @@ BENCHES = {
     "pdtotal": (pdtotal, ["ivdd", "ivddl"]),
     "ramp": (ramp, ["vdd", "ivdd", "gpa", "gna", "gpb", "gnb"]),
     "junction": (junction, ["vout", "iout", "vdd"]),
-    "damp": (damp, ["outp", "outn", "gpa", "gna", "gpb", "gnb", "vdd", "damped"]),
+    "damp": (damp, ["outp", "outn", "gpa", "gna", "gpb", "gnb", "vdd", "damped", "im"]),
 }
 
 # first column of each record that is not a transient

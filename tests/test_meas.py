@@ -580,11 +580,22 @@ def leg_gates(time, changes, start):
     return (gp if gp0 == 0 else VDD - gp), (gn if gn0 == 0 else VDD - gn)
 
 
-def damp_record(tau_brake, tau_damped, us=1e-6):
+RING_HZ = 500e3
+
+
+def ring(time, start, stop, amplitude):
+    """A sine of RING_HZ from start to stop that starts rising through zero at start."""
+    inside = (time >= start) & (time < stop)
+    return np.where(inside, amplitude * np.sin(2 * np.pi * RING_HZ * (time - start)), 0.0)
+
+
+def damp_record(tau_brake, tau_damped, ring_brake=2e-3, ring_damped=50e-6, us=1e-6):
     """A braked burst whose last drive edge (gpb at half swing) is at 15 us and whose
     release is at 40 us, then the damped pin at 60 us and a damped burst whose last
     edge is at 75 us and release at 85 us. outp decays from 0.25 V with tau_brake and
-    from 0.2 V with tau_damped after each release."""
+    from 0.2 V with tau_damped after each release. The motional current im rings at
+    ring_brake from leg B's brake at 20 us and at ring_damped from its brake at 77 us,
+    and at 5 mA between each last edge and its brake."""
     time = np.concatenate([grid(110e-6, 20e-9), [14.9e-6 + k * 0.05e-9 for k in range(4000)],
                            [69.9e-6 + k * 0.05e-9 for k in range(4000)],
                            [74.9e-6 + k * 0.05e-9 for k in range(4000)],
@@ -603,8 +614,11 @@ def damp_record(tau_brake, tau_damped, us=1e-6):
     outn = np.where((time > 80 * us) & (time < 81 * us), -0.2, outn)
     outn = np.where((time > 78 * us) & (time < 79 * us), VDD + 0.15, outn)
     damped = trapezoid(time, [60 * us], 0, 1.8, 2e-9)
+    brakes = [20 * us + 0.8 * GATE_RAMP + 5e-9 + half, 77 * us + 0.8 * GATE_RAMP + 3e-9 + half]
+    im = (ring(time, 15 * us, brakes[0], 5e-3) + ring(time, brakes[0], 50 * us, ring_brake)
+          + ring(time, 75 * us, brakes[1], 5e-3) + ring(time, brakes[1], 110 * us, ring_damped))
     return {"time": time, "outp": outp, "outn": outn, "gpa": gpa, "gna": gna, "gpb": gpb,
-            "gnb": gnb, "vdd": np.full_like(time, VDD), "damped": damped}
+            "gnb": gnb, "vdd": np.full_like(time, VDD), "damped": damped, "im": im}
 
 
 @pytest.mark.parametrize("tau_brake, tau_damped", [(4e-6, 2e-6), (2e-6, 8e-6)])
@@ -619,6 +633,21 @@ def test_damp_blind_times_in_both_orders(tau_brake, tau_damped):
     assert figures["blind_ratio"] == pytest.approx(damped / brake, rel=2e-3)
     assert figures["listen_peak_brake_mv"] == pytest.approx(250.0, rel=0.01)
     assert figures["listen_peak_damped_mv"] == pytest.approx(200.0, rel=0.01)
+
+
+@pytest.mark.parametrize("ring_brake, ring_damped", [(2e-3, 50e-6), (30e-6, 0.9e-3)])
+def test_damp_ring_is_the_first_period_of_each_brake(ring_brake, ring_damped):
+    figures = damp(damp_record(4e-6, 2e-6, ring_brake, ring_damped))
+    assert figures["ring_brake_ua"] == pytest.approx(ring_brake * 1e6, rel=1e-3)
+    assert figures["ring_damped_ua"] == pytest.approx(ring_damped * 1e6, rel=1e-3)
+
+
+def test_damp_ring_fails_without_a_whole_period_before_the_release():
+    record = damp_record(4e-6, 2e-6)
+    time = record["time"]
+    slow = np.where(time > 77.1e-6, 1e-4 * np.sin(2 * np.pi * 50e3 * (time - 77.1e-6)), 0.0)
+    with pytest.raises(MeasureError):
+        damp(dict(record, im=np.where(time > 75e-6, slow, record["im"])))
 
 
 def test_damp_range_and_gaps_are_the_damped_burst_alone():
@@ -661,12 +690,14 @@ def test_damp_fails_unsettled_or_without_its_cases():
         damp(dict(record, gna=np.full_like(record["time"], VDD)))
 
 
-def test_damp_command_fails_without_the_damped_pin(tmp_path):
+def test_damp_command_fails_without_the_damped_pin_or_the_ring(tmp_path):
     record = damp_record(4e-6, 2e-6)
     result, figures = run_meas("damp", write_record(tmp_path / "damp.txt", record))
     assert result.returncode == 0, result.stderr
     assert figures["blind_ratio"] == pytest.approx(damp(record)["blind_ratio"], rel=1e-5)
-    del record["damped"]
-    result, figures = run_meas("damp", write_record(tmp_path / "damp.txt", record))
-    assert result.returncode != 0
-    assert figures == {}
+    for column in ("damped", "im"):
+        result, figures = run_meas("damp", write_record(tmp_path / "damp.txt",
+                                                        {name: value for name, value in record.items()
+                                                         if name != column}))
+        assert result.returncode != 0
+        assert figures == {}

@@ -70,8 +70,8 @@ The IP's pins are listed below.
 | pd | input | 1.8 V | power-down, high turns all four output devices off |
 | test | input | 1.8 V | test mode, in which the sequencer turns on one output device at a time from a 1 MHz clock, with the bleeds and the brake off |
 | rst_n | input | 1.8 V | reset, active low |
-| listen | input | 1.8 V | between bursts, releases leg A (both output devices and its bleed off) with leg B held low, at the 32nd rising clock edge after the brake is applied at a burst end or after pd or rst_n is released. Changed while clk is low. clk must run between bursts while listen is used |
-| damped | input | 1.8 V | shortens that brake hold to 4 clocks, for a burst whose ring the clock has already driven out (section 2). Changed while clk is low. Dropped before 32 clocks, it brakes leg A again until the 32nd |
+| listen | input | 1.8 V | between bursts, releases leg A (both output devices and its bleed off) with leg B held low, at the 33rd rising clock edge after the brake is applied at a burst end, or the 32nd after pd or rst_n is released. Changed while clk is low. clk must run between bursts while listen is used |
+| damped | input | 1.8 V | shortens that brake hold to 4 clocks (release at the 5th rising edge after a burst's brake, the 4th after pd or rst_n), for a burst whose ring the clock has already driven out (section 2). Changed while clk is low. Dropped before 32 clocks, it brakes leg A again until the 32nd |
 | sig[9:0], done | output | 1.8 V | test signature, sense_a and sense_b of each step with the first step in sig[9:8] (00 10 00 01 00 when sound), and done, which rises with the last pair. Both clear when test falls, pd rises or rst_n falls |
 | outp, outn | output | 5 V | bridge legs A and B |
 | vdd, vddl, vss | supply | | 4.5 to 5.5 V, 1.62 to 1.98 V, ground |
@@ -215,6 +215,7 @@ targets are listed below. CI runs `make layout` as part of `make test` and none 
 | `make pdpeak` | the burst cut short by pd at the motional current's peak, tt, 40 kHz |
 | `make crossings` | the kit's passive corners against the opposite transistor corner (sweeps/passives.toml) |
 | `make hv` | shadrv_hv, the output stage on a vddh of 8.0 to 10.0 V, as first-cut schematics (sweeps/shadrv_hv.toml): the whole stage's burst and dead-time benches at every corner and both ends of vddh. Its blocks have benches of their own in sweeps/hv_supply.toml, hv_gate.toml and hv_leg.toml |
+| `make dampstep` | the damp bench at its maximum step and at half of it, every corner and both frequencies; fails where halving moves the motional current after the stop edge by 10 % or more |
 | `make rampfull` | the supply-ramp bench's full records (cut = 0) and the cut ones that CI judges, at ss_cold and ff_cold, both parts |
 | `make flow` | the stock OpenROAD flow on the control logic, with its slacks and violations |
 | `make resettest`, `make logicbench` | the reset test and the logic bench around the model |

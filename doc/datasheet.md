@@ -119,11 +119,11 @@ No control line is added for listen.
 
 After a 40 kHz burst the motional current (about 2.35 mA) would swing a released leg to about
 8.9 V peak, far past the drain junctions, and the braked ring decays with 2 Lm / Rm = 158 us. The
-logic therefore holds the brake for 32 rising clock edges after every burst end and every
-release of pd or rst_n before it releases leg A, so clk must run between bursts while listen is
-used. At 40 kHz the hold is 800 us, about 5 time constants. A burst overrides listen: en high at
-a rising edge brakes for half a clock and the first cycle is whole. listen and damped change
-while clk is low, like en.
+logic therefore holds the brake for 32 rising clock edges after the drain that ends every burst
+(the 33rd after the brake) and after every release of pd or rst_n before it releases leg A, so
+clk must run between bursts while listen is used. At 40 kHz the hold is 800 us, about 5 time
+constants. A burst overrides listen: en high at a rising edge brakes for half a clock and the
+first cycle is whole. listen and damped change while clk is low, like en.
 
 ### 3.6 Active damping
 
