@@ -248,3 +248,9 @@ run with ``signoff sim signoff/shadrv.toml BENCH --corner CORNER`` or by ``signo
      - None needed. The listen bench's pin sweep at ss_hot reads about 3 nA at 0 V against about
        1.1 MOhm, so outp rises by about 3 mV.
      - listen bench, rows listen_release_step and listen_pin_current at every corner.
+   * - V1
+     - The damp bench's 500 ns step faked the 40 kHz ring's cancellation; resolved, the drive
+       left 131 uA.
+     - Major
+     - Drive set again on a step that halving moves under 10 %.
+     - make dampstep; damp_blind_ratio.

@@ -79,7 +79,7 @@ The IP's pins are listed below.
 ## 4 Results
 
 The tables give the worst figure of each row over its corners, from `signoff run` on every
-configuration in a clean-clone run of `.ci/run` pinned to two cores (2026-12-24, commit daae32d,
+configuration in a clean-clone run of `.ci/run` pinned to two cores (2026-12-24, commit e20d8cc,
 whose circuits, benches and rows are this version's). Every whole-circuit bench simulates every
 analog block from its extracted layout, with the top level's wiring between blocks as estimated
 loads. Skew rows are the 3 sigma bound about the mean of 30 fixed-seed mismatch samples at each
@@ -124,20 +124,22 @@ signoff/pending, so signoff/shadrv.toml ends SIGNOFF OPEN.
 | step at outp when leg A is released | at most 10 mV | 6.72 mV | ff_cold | extracted |
 | current into outp in listen at -0.2 and +0.2 V | at most 1 uA | **3.68 uA (open)** | ss_hot, -0.2 V | extracted |
 | burst cycles with listen held high | 8 | 8 | every corner, 40 and 300 kHz | extracted |
-| lowest output, burst with listen high through leg A's release | at least -0.3 V | -0.065 V | ff_cold, 40 kHz | extracted |
-| highest output, less vdd, same | at most 0.3 V | 0.018 V | ff_cold, 40 kHz | extracted |
-| blind time damped over blind time braked | at most 1/3 | 0.158 | ff_cold, 40 kHz | extracted |
+| lowest output, burst with listen high through leg A's release | at least -0.3 V | -0.084 V | ff_cold, 40 kHz | extracted |
+| highest output, less vdd, same | at most 0.3 V | 0.021 V | ff_cold, 40 kHz | extracted |
+| blind time damped over blind time braked | at most 1/3 | 0.159 | ff_cold, 40 kHz | extracted |
 | lowest output over the damped burst and its phase jump | at least -0.3 V | -0.054 V | ff_cold, 40 kHz | extracted |
-| highest output over the damped burst, less vdd | at most 0.3 V | 0.038 V | ss_hot, 40 kHz | extracted |
+| highest output over the damped burst, less vdd | at most 0.3 V | 0.039 V | ss_hot, 40 kHz | extracted |
 | dead time at the output gates over the damped burst | at least 2 ns | 12.6 ns | ff_cold, 300 kHz | extracted |
 
 The current into outp in listen is open at ss_hot. Below ground leg A's off output NMOS and its
 bleed conduct from vss in subthreshold at 125 C, and the output NMOS alone draws 1.43 uA there, so
 no size of the leg's devices meets the row (design notes, section 13). The blind times, from the
-last drive edge until outp stays within 0.1 V, are 837.5 us braked and 132.2 us damped at 40 kHz,
+last drive edge until outp stays within 0.1 V, are 837.5 us braked and 132.9 us damped at 40 kHz,
 and 111.6 us and 17.0 us at 300 kHz, within 0.1 us at every corner, because leg A is already
-within 0.1 V when it is released (largest swing after the release 65 mV braked and 32 mV damped
-at 40 kHz).
+within 0.1 V when it is released (largest swing after the release at 40 kHz 65 to 84 mV braked
+and 11 to 21 mV damped). The damp bench's 40 kHz drive leaves 2.9 to 7.7 uA of motional current
+after its stop edge, against 1.67 to 2.05 mA after the braked burst, on a time step that halving
+moves by under 10 % (`make dampstep`).
 
 The skew is mostly a mean offset between the legs that follows the corner (-0.54 ns rising at
 ss_hot, +0.20 ns at ss_cold, -0.29 ns at ff_cold, and the opposite sign falling), with 3 sigma of
@@ -225,14 +227,13 @@ targets are listed below. CI runs `make layout` as part of `make test` and none 
 
 The block benches nop, lsctl, ratio, stage, bleed, sense and junction are design aids for
 `signoff sim`. No row uses them, so `signoff run` and CI do not run them. `.ci/run` installs what the tests use
-and calls `make test`. On a clean clone of commit daae32d with an empty HOME and only the system
-directories on PATH, pinned to two cores (taskset -c 0,1), it took 4920 s (82 minutes) of wall time
-and 9795 s (163 minutes) of CPU time (2026-12-24). The five drawn blocks' configurations ended
+and calls `make test`. On a clean clone of commit e20d8cc with an empty HOME and only the system
+directories on PATH, pinned to two cores (taskset -c 0,1), it took 5874 s (98 minutes) of wall time
+and 11695 s (195 minutes) of CPU time (2026-12-24). The five drawn blocks' configurations ended
 SIGNOFF PASS, and signoff/shadrv.toml ended SIGNOFF OPEN with 36 of its 37 rows met, all five
-faults caught, and listen_pin_current on the pending list. Every row's figure is the same as in the
-eight-core run of f6ae1d9 the day before (2440 s of wall time, 13670 s of CPU time), which had the
-full supply-ramp records and 0.8 ms of ring-down at 300 kHz. The supply-ramp records, cut to the
-vddl levels below 1.5 V, took 6.1 to 8.4 minutes each on the two cores.
+faults caught, and listen_pin_current on the pending list. The damp bench's runs, on a time step
+that resolves the 40 kHz ring, took 8.2 to 9.3 minutes each at 40 kHz and 3.0 to 3.8 at 300 kHz,
+and the cut supply-ramp records 5.7 to 8.1 minutes each.
 
 ## 6 Layout of the repository
 

@@ -134,13 +134,20 @@ hold to 4 clocks, and leg A is released into a ring that is already small. The I
 jump as any other edge: the long half period passes through the non-overlap generator like any
 clock edge, and the damp bench holds the dead time and both rails across it.
 
-The drive that stops the ring follows the load, so its length is the bench's and not the IP's.
-At 40 kHz the bench continues for 83.1 us from the skipped edge, with the long half period
-lengthened by 0.83 us (a jump of 192 degrees), because at the end of the burst the ring is not in
-phase with the clock. An exact 180-degree jump left about 190 uA of motional current that no
-length of drive removed, 0.48 V peak at outp after the release. Both values were set at tt for
-the least ring after the drive (8 uA) and are used unchanged at every corner. At 300 kHz (time
-constant 2.81 us) the bench continues for 3.7 us with an exact jump.
+The drive that stops the ring follows the load, so its edges are the bench's and not the IP's.
+From the skipped rising edge (time 0) at 40 kHz (period 25 us): clk falls for the last burst cycle
+at -12.5 us and stays low for one period and 0.24 us; it rises at 12.74, 37.74 and 62.74 us and
+falls at 25.24, 50.24 and 75.24 us, the last drive edge; en falls at 56.49 us, in the low half
+before the last of those rising edges; clk then stays low for a shortened half of 7.92 us and
+rises at 83.16 us, the stop edge, from which it runs at its period. At 300 kHz (period 3.333 us)
+the jump is exact: clk rises at 1.667 us and falls at 3.333 us, en falls at 0.833 us, and the
+stop edge rises at 3.7 us. The 40 kHz edges were set at tt, on a time step that resolves the
+ring, and are used unchanged at every corner, where they leave 2.9 to 7.7 uA of motional current
+after the stop edge, against 1.67 to 2.05 mA after a braked burst. The cancellation is sharp:
+0.1 us on the anti-phase edges moves the residual by about 30 uA, and a residual of 58 uA
+stretched the damped blind time to 0.376 of the braked one at tt, so a drive must be set on its
+own transducer.
+
 Without damping, the short hold releases leg A into about 4.7 V of ring after a 40 kHz burst
 (8.9 V decayed over 100 us, by arithmetic), which clamps at the drain junctions, so damped must
 be used only with a damped burst.
@@ -148,7 +155,8 @@ be used only with a damped burst.
 The receiver's blind time runs from the last drive edge until outp stays within 0.1 V in
 listen. The figure below shows outp after a braked and after a damped 40 kHz burst at tt, from
 the damp bench with every block extracted. In both cases leg A is within 0.1 V when it is
-released, so the blind time is the hold.
+released (largest swing after the release 65 to 84 mV braked and 11 to 21 mV damped over the
+corners), so the blind time is the hold.
 
 ![braked and damped ring-down into listen at tt](img/damp_tt.png)
 
@@ -160,7 +168,7 @@ low resistor and capacitor models. The load is the Butterworth-Van Dyke model of
 (C0 1 nF, Cm 0.1 nF, Rm 2 kOhm, Lm 158 mH at 40 kHz or 2.81 mH at 300 kHz) with both sense
 dividers. The table gives the least and greatest figure over the corners, the typical one at tt
 and the limit. Every figure is from `signoff run signoff/shadrv.toml` in a clean-clone run of
-`.ci/run` on 2026-12-24 (commit daae32d), with every analog block simulated from its extracted
+`.ci/run` on 2026-12-24 (commit e20d8cc), with every analog block simulated from its extracted
 layout.
 
 | parameter | conditions | min | typ | max | limit | source |
@@ -193,11 +201,13 @@ The current into outp in listen is not met at ss_hot and is on the pending list.
 | echo loss at outp in listen | against the transducer alone, 39 to 41 kHz | 0.185 dB | 0.204 dB | 0.230 dB | at most 0.5 dB | extracted |
 | step at outp when leg A is released | within 10 us of the release | 4.89 mV | 6.06 mV | 6.72 mV | at most 10 mV | extracted |
 | current into outp in listen | outp at -0.2 V and +0.2 V | 0.145 uA | 0.195 uA | 3.68 uA (ss_hot) | at most 1 uA | extracted |
-| lowest output, burst with listen high | through leg A's release, 40 and 300 kHz | -0.065 V | | -0.041 V | at least -0.3 V | extracted |
+| lowest output, burst with listen high | through leg A's release, 40 and 300 kHz | -0.084 V | | -0.041 V | at least -0.3 V | extracted |
 | blind time, braked, count of 32 | 40 kHz / 300 kHz | | 837.5 / 111.6 us | | | extracted |
-| blind time, damped, count of 4 | 40 kHz / 300 kHz | | 132.2 / 17.0 us | | | extracted |
-| blind time, damped over braked | 40 and 300 kHz | 0.152 | | 0.158 | at most 1/3 | extracted |
-| lowest and highest output less vdd, damped burst | across the phase jump | -0.054 V | | 0.038 V | -0.3 V to 0.3 V | extracted |
+| blind time, damped, count of 4 | 40 kHz / 300 kHz | | 132.9 / 17.0 us | | | extracted |
+| blind time, damped over braked | 40 and 300 kHz | 0.152 | | 0.159 | at most 1/3 | extracted |
+| motional current after the stop edge, damped | 40 kHz, first ring period of the brake | 2.9 uA | 2.9 uA | 7.7 uA | | extracted |
+| motional current after the last edge, braked | 40 kHz, same | 1.67 mA | 1.86 mA | 2.05 mA | | extracted |
+| lowest and highest output less vdd, damped burst | across the phase jump | -0.054 V | | 0.039 V | -0.3 V to 0.3 V | extracted |
 | dead time, damped burst | across the phase jump | 12.6 ns | | 35.8 ns | at least 2 ns | extracted |
 
 The blind times agree within 0.1 us at every corner, because leg A is within 0.1 V of ground
@@ -257,7 +267,7 @@ worst skew (3 sigma bound) of the sign-off run and the core's channel delay diff
 corner, runs 200 cycles at 40 and 300 kHz and gives the DC and even-order content of outp - outn
 over the last 100 cycles against the fundamental. The core configuration has no ss_hot corner,
 so ss_hot takes ss_cold's channel difference. The figures below are from `make longburst` on
-2026-12-23, with the skew and channel figures of the clean-clone CI run of section 4 (every
+2026-12-24, with the skew and channel figures of the clean-clone CI run of section 4 (every
 block extracted).
 
 | corner | burst | skew applied, rising / falling | DC | 2nd harmonic | 4th harmonic |
@@ -276,18 +286,16 @@ In an earlier `make longburst` run, with no mismatch applied, the even-order con
 
 `make longburst` also runs an 8-cycle burst with listen high through the model, braked with the
 count of 32 and damped with the damp bench's drive and the count of 4, and gives the blind time
-beside the damp bench's figures at tt from the same CI run. The model agrees with the transistors
-everywhere but on the damped 40 kHz burst, as the table below shows.
+beside the damp bench's figures at tt from the same CI run. The model agrees with the
+transistors on every case, as the table below shows.
 
 | corner | burst | braked, model | damped, model | braked, transistors at tt | damped, transistors at tt |
 |---|---|---|---|---|---|
-| every corner | 40 kHz | 837.5 us | not settled within 1 ms | 837.5 us | 132.2 us |
+| every corner | 40 kHz | 837.5 us | 132.9 us | 837.5 us | 132.9 us |
 | every corner | 300 kHz | 111.6 to 111.7 us | 17.0 us | 111.6 us | 17.0 us |
 
-The 40 kHz drive cancels the ring to about 0.3 % on transistors, which depends on the ring's
-phase at the end of the burst to within a few degrees. The model's ring after that drive is
-about 0.3 V peak at outp and does not settle within 0.1 V in its record, so the model does not
-serve the 40 kHz damping length, which stays the damp bench's.
+After the damped 40 kHz burst the model's outp swings by 12.6 to 20.1 mV after the release, and
+the transistors' by 11 to 21 mV.
 
 ## 6 Layout
 

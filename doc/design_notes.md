@@ -504,15 +504,13 @@ hold's. The logic bench passes, and delay_error_pct reads 0.60 % at tt.
 
 ## 13 Listen and active damping
 
-**Damping with an exact phase jump left a ring.** The first damp bench skipped one rising edge of
-the 40 kHz clock, an exact 180-degree jump, and swept the length of the inverted drive. About
-190 uA of motional current survived every length, because at the end of the burst the ring is not
-in phase with the clock, and the released leg showed 0.48 V peak with a -0.14 V offset that hardly
-decayed (damp bench, tt, schematic predriver). Lengthening the long half period by 0.83 us (a
-192-degree jump) and ending the drive 83.1 us after the skipped edge, on a shortened low half,
-left 8 uA. Both were set at tt and are used unchanged at every corner, where the damped blind
-time reads 132.2 us against 837.5 us braked (ratio 0.158). At 300 kHz an exact jump and 3.7 us of
-drive serve.
+**Damping with an exact phase jump.** The first damp bench skipped one rising edge of the 40 kHz
+clock, an exact 180-degree jump, and swept the length of the inverted drive. About 190 uA of
+motional current survived every length (damp bench, tt, schematic predriver, maximum step 500 ns).
+A drive with the long half lengthened by 0.83 us and the stop edge 83.1 us after the skipped edge
+then read 8 uA on that step, which did not resolve the ring; on a resolved step the same drive
+leaves 131 uA, and the drive is set again there (section 18). At 300 kHz an exact jump and 3.7 us
+of drive serve.
 
 **Open transducer without a DC path.** The listen bench compares the echo at outp with the same
 transducer alone. At ff_cold the lone transducer had no DC path, the operating point fell back to
@@ -582,17 +580,16 @@ import.
 
 ## 15 Model of the damped ring
 
-**The model does not reproduce the 40 kHz cancellation.** With the damp bench's drive (83.1 us
-after the skipped edge, long half lengthened by 0.83 us) the model leaves about 0.3 V of ring at
-outp after the damped 40 kHz burst, which does not settle within 0.1 V in the record, at every
-corner (`make longburst`, 2026-12-23). Its braked blind times (837.5 us at 40 kHz, 111.6 to
-111.7 us at 300 kHz) and its damped 300 kHz figure (17.0 us) match the damp bench. With an exact
-jump and 85.5 us of drive, the length that the load's time constant gives, the model read 291 us
-at tt, while the transistors with an exact jump kept 190 uA of ring. The drive cancels the ring
-to about 0.3 %, so the residual follows the ring's phase at the end of the burst to within a few
-degrees, which neither the model's edge timing nor its lumped branches carry that closely. The
-40 kHz damping length stays the damp bench's, and `make longburst` prints the model's case as
-failed.
+**The model's ring after the damped 40 kHz burst.** With the damp bench's first drive (long half
+lengthened by 0.83 us, stop edge 83.1 us after the skipped edge) the model left about 0.3 V of
+ring at outp after the damped 40 kHz burst, which did not settle within 0.1 V in its record, at
+every corner (`make longburst`, 2026-12-23), while the transistors on the damp bench's 500 ns step
+read 132.2 us. The model was right: on a step that resolves the ring the transistors left 131 uA
+and did not settle either (section 18). With the drive set again (jump 0.24 us, stop edge
+83.16 us) the model reads 132.9 us damped at every corner, with 12.6 to 20.1 mV at outp after
+the release, as the transistors do (`make longburst` with the reports of the clean-clone CI run
+of e20d8cc, 2026-12-24). Its braked blind times (837.5 us at 40 kHz, 111.6 to 111.7 us at
+300 kHz) and its damped 300 kHz figure (17.0 us) match the damp bench.
 
 ## 16 CI time
 
@@ -777,3 +774,61 @@ ff_cold with vdd 4.5 V and vddh 10 V; one 0.42/20 keeper stopped the same run; o
 ran it (19.659 Vpp, 66.2 ns) but stopped the tt burst at vddh 10 V, with the output NMOS's source
 named. The two keepers without a capacitor ran every whole-stage point tried, including that
 crossing, and stay in the schematic; the ratings figures above were read with the 50 fF to vdd.
+
+## 18 Damping drive on a resolved time step
+
+**The 40 kHz cancellation was the step's error.** The damp bench ran its record with gear, the
+default reltol and a maximum step of a fiftieth of the clock period (500 ns at 40 kHz, 0.13 rad
+of the ring a step), and its drive had been set on that step. The bench now saves the current in
+the load's Lm and prints ring_brake_ua and ring_damped_ua, the largest motional current over the
+first whole ring period of the brake after each burst's last drive edge. With the old drive at
+tt, 40 kHz, every block extracted (signoff sim, 2026-12-24):
+
+| maximum step | ring_damped_ua | moved by halving the step above |
+|---|---|---|
+| period / 50, 500 ns | 9.72 uA | |
+| period / 160, 156 ns | 117.3 uA | |
+| period / 320, 78 ns | 128.1 uA | 8.4 % |
+| period / 640, 39 ns | 130.9 uA | 2.2 % |
+| period / 1280, 19.5 ns | 131.6 uA | 0.6 % |
+
+On the 39 ns step, with the listen record lengthened to 20 clocks past the stop edge, the old
+drive left 118.6 to 143.3 uA at the four corners. Leg A, released into it, peaked at 442 to
+548 mV and kept an offset of about 0.2 V, which the sense divider (about 1 MOhm on C0) drains
+over about a millisecond, so outp was still outside 0.1 V at the end of the record, 375 us after
+the release: damp_blind_ratio at 40 kHz was missed at every corner (blind time above 507 us,
+ratio above 0.6), and damp_output_low read -0.46 V with the stop edge 5 us later.
+
+**Drive set again.** The residual ring after the brake, fitted as a decaying sinusoid, is a phasor
+that jump moves by about 300 uA a microsecond and damping by about 30 uA a microsecond, in
+another direction. Runs at tt, 40 kHz, maximum step period / 640 (signoff sim --at jump, damping,
+2026-12-24):
+
+| jump | damping | ring_damped_ua | blind ratio | what it was |
+|---|---|---|---|---|
+| 0.83 us | 83.1 us | 130.9 uA | above 0.6 | old drive |
+| 1.33 us | 83.1 us | 244.2 uA | not settled | slope in jump |
+| 0.83 us | 88.1 us | 240.5 uA | 0.485 | slope in damping |
+| 0.38 us | 81.7 us | 40.0 uA | 0.177 (0.157 to 0.207 at the four corners) | first step |
+| 0.48 us | 81.7 us | 58.3 uA | 0.376 | local slope |
+| 0.38 us | 82.7 us | 29.4 uA | 0.158 | local slope |
+| 0.08 us | 84.0 us | 33.6 uA | 0.233 | plane through four points |
+| 0.24 us | 83.16 us | 3.47 uA | 0.1587 (every corner) | second step, kept |
+
+A residual of 58 uA already missed the ratio, through the released leg's offset. The kept
+drive is the same at every corner.
+
+**The step that the drive needs.** On the kept drive halving the 39 ns step moved the residual at
+tt by 18 % (3.47 to 2.94 uA). The bench's maximum step is now a period over 1280 at 40 kHz
+(19.5 ns) and over 100 at 300 kHz (33 ns), where the drive does not null the ring and the first
+period of the brake reads 324 to 365 uA. `make dampstep` (2026-12-24) ran every corner and both
+frequencies at that step and at half of it: 8 of 8 cases moved by under 10 %, the most 4.18 %
+(ff_cold, 40 kHz, 4.92 to 4.72 uA). At the bench's step the residual reads 2.94 uA at tt, 5.34 at
+ss_cold, 7.68 at ss_hot and 4.92 at ff_cold, the blind time 132.89 to 132.91 us at 40 kHz, and
+the largest swing after the release 11 to 21 mV. Each 40 kHz run took 7.7 to 9.4 minutes on eight
+busy cores, against about 3 before.
+
+The clean-clone CI run of e20d8cc, pinned to two cores with an empty HOME (2026-12-24), took
+5874 s of wall time and 11695 s of CPU time, against 4920 s and 9795 s for daae32d; its damp runs
+took 8.2 to 9.3 minutes each at 40 kHz and 3.0 to 3.8 at 300 kHz, and every damp figure equals
+that of the `make dampstep` run at the bench's step.
